@@ -1,0 +1,54 @@
+SHELL := /bin/bash
+export PDK_ROOT ?= /opt/pdk
+export PDK := ihp-sg13g2
+PYTHON ?= python3
+
+CELLS := core tail_dac bias coarse_bank fine_array peak_det comparator buffer
+NETLISTS := $(CELLS:%=build/xschem/%.spice)
+XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
+
+.PHONY: all netlists rtl stress sim test unit signoff clean
+.DELETE_ON_ERROR:
+
+all: netlists rtl stress
+
+netlists: $(NETLISTS)
+
+# STRESS PROBES OF THE WHOLE-DCO BENCHES
+stress: build/bench/stress.spice
+
+build/bench/stress.spice: bench/stress_probes.py bench/dut.spice spice/dco.spice $(NETLISTS)
+	$(PYTHON) bench/stress_probes.py $@ bench/dut.spice spice/dco.spice $(NETLISTS)
+
+# XSCHEM NETLISTS
+# xschem writes bus ports comma-separated and bus nets with brackets, so both are
+# flattened to plain names (C[5] becomes C5) before signoff or ngspice read them.
+build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
+	@mkdir -p build/xschem/raw $(HOME)/.xschem
+	$(XSCHEM) -o $(CURDIR)/build/xschem/raw $<
+	@tail -n 1 build/xschem/raw/$*.spice | grep -qx '.end' || { echo "xschem left $@ unfinished"; exit 1; }
+	awk -f xschem/flatten_buses.awk build/xschem/raw/$*.spice > $@
+
+# MAIN JOB AND TESTS
+sim: all
+	signoff sim signoff/dco.toml search --corner tt --at coarse=32
+
+unit: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/dco.toml
+
+test: unit
+	signoff run signoff/dco.toml; status=$$?; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+clean:
+	rm -rf build
+
+# SEARCH LOGIC
+rtl: build/rtl/dco_search.vvp
+
+build/rtl/dco_search.vvp: rtl/dco_search.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $<

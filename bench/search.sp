@@ -1,0 +1,18 @@
+DCO amplitude search from enable, search logic in d_cosim
+.include dut.spice
+.include coarse_code.spice
+.include logic.spice
+
+.param coarse=32 fine=32 ten=50n tstop=720n
+.tran 10p {tstop}
+
+.control
+set wr_singlescale
+set wr_vecnames
+run
+let psup = -v(vdd)*vsup#branch - v(vth_src)*vvth#branch
+wrdata search.txt v(outp) v(outn) v(bufp) v(bufn) v(above) v(done) v(sat) v(da3) v(da2) v(da1) v(da0) v(en) psup
+.endc
+
+.include ../build/bench/stress.spice
+.end
