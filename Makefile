@@ -17,13 +17,13 @@ netlists: $(NETLISTS)
 # STRESS PROBES OF THE WHOLE-DCO BENCHES
 stress: build/bench/stress.spice
 
-build/bench/stress.spice: bench/stress_probes.py bench/dut.spice spice/dco.spice $(NETLISTS)
-	$(PYTHON) bench/stress_probes.py $@ bench/dut.spice spice/dco.spice $(NETLISTS)
+build/bench/stress.spice: bench/stress_probes.py bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS)
+	$(PYTHON) bench/stress_probes.py $@ bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS)
 
 # XSCHEM NETLISTS
 # xschem writes bus ports comma-separated and bus nets with brackets, so both are
 # flattened to plain names (C[5] becomes C5) before signoff or ngspice read them.
-build/xschem/%.spice: xschem/%.sch $(wildcard xschem/*.sym xschem/*.sch)
+build/xschem/%.spice: xschem/%.sch xschem/flatten_buses.awk $(wildcard xschem/*.sym xschem/*.sch)
 	@mkdir -p build/xschem/raw $(HOME)/.xschem
 	$(XSCHEM) -o $(CURDIR)/build/xschem/raw $<
 	@tail -n 1 build/xschem/raw/$*.spice | grep -qx '.end' || { echo "xschem left $@ unfinished"; exit 1; }

@@ -3,7 +3,7 @@
 .include ../spice/dco.spice
 .include fine_code.spice
 
-.param vth=0.9 iref=20u dvdd=0
+.param vth=0.745 iref=20u dvdd=0 ten=0
 
 * SUPPLY AND REFERENCES
 vsup vdd 0 {vdd+dvdd}
@@ -30,10 +30,9 @@ xdut vdd 0 en clk iref vth c5 c4 c3 c2 c1 c0
 + f16 f15 f14 f13 f12 f11 f10 f9 f8 f7 f6 f5 f4 f3 f2 f1 f0
 + d3 d2 d1 d0 above bufp bufn outp outn dco
 
-* TANK IMBALANCE
-* Seeded white noise, about 1 mV rms on the tank, so a symmetric circuit can start in simulation.
-itank outp outn dc 0 trrandom(2 10p 0 46u 0)
+.include imbalance.spice
 
-* DIVIDER INPUT LOADS
+* LOGIC AND DIVIDER INPUT LOADS
+cabove above 0 5f
 cbufp bufp 0 20f
 cbufn bufn 0 20f

@@ -1,8 +1,4 @@
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import MeasureError, frequency, post, window  # noqa: E402
+from waveform import MeasureError, frequency, post, window
 
 SPAN = 40e-9  # settled part at the end of each run
 

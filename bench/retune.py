@@ -1,8 +1,4 @@
-import sys
-from pathlib import Path
-
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import MeasureError, envelope, logic_edge, post  # noqa: E402
+from waveform import MeasureError, envelope, logic_edge, post
 
 
 def measure(table):

@@ -1,10 +1,6 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import MeasureError, crossings, frequency, logic_edge, post, swing_pp, window  # noqa: E402
+from waveform import MeasureError, crossings, frequency, logic_edge, post, swing_pp, window
 
 SETTLE = 30e-9   # after done, before the swing is read
 SPAN = 20e-9     # window of the settled figures

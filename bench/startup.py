@@ -1,10 +1,6 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import MeasureError, envelope, logic_edge, post, swing_pp, window  # noqa: E402
+from waveform import MeasureError, envelope, logic_edge, post, swing_pp, window
 
 START_VPP = 0.4
 SPAN = 20e-9  # settled swing over the last part of the run

@@ -1,10 +1,6 @@
-import sys
-from pathlib import Path
-
 import numpy as np
 
-sys.path.insert(0, str(Path(__file__).resolve().parent))
-from waveform import MeasureError, crossings, envelope, post  # noqa: E402
+from waveform import MeasureError, crossings, envelope, post
 
 BEFORE = 30e-9     # settled swing before the step
 AFTER = 50e-9      # settled swing at the end of the run

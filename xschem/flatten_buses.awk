@@ -1,10 +1,15 @@
-/^\*\*\.subckt / {
+# xschem comments out the top cell's header, and its continuation lines start with "*+"
+/^\*\*\.subckt / || (header && /^\*\+/) {
+    header = 1
     gsub(/,/, " ")
     gsub(/\[/, ""); gsub(/\]/, "")
     print
     next
 }
+{ header = 0 }
+# ngspice cannot name XU[62] in a vector expression, so bus instances become XU_62
 /^[A-Za-z]/ {
+    sub(/\[/, "_", $1); sub(/\]/, "", $1)
     for (i = 2; i <= NF; i++) {
         if ($i ~ /=/) break
         gsub(/\[/, "", $i); gsub(/\]/, "", $i)

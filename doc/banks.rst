@@ -1,0 +1,275 @@
+Tuning banks
+============
+
+The tank is tuned by a 6-bit binary coarse bank and a 63-unit thermometer
+fine array. Both put cap_cmim capacitors in series with an NMOS switch across
+OUTP and OUTN, and both bias the switch nodes through rppd. The coarse bank also
+holds the fixed capacitor C_fix, which sets the top of the band.
+
+Every figure in this note comes from the schematic netlists. Each table names
+the run that produced it.
+
+Coarse bank
+-----------
+
+Each bit is one differential cell. The cell has a series MIM from each tank node
+to a switch node (SWPk, SWNk), a MIM from each switch node to VSS, and one NMOS
+switch between the two switch nodes with its gate on C[k]. An inverter per bit
+makes the complement CBk. Each switch node is tied to CBk through rppd, so the
+nodes sit at 0 V when the bit is on and at VDD when it is off. The two resistors
+of a cell meet at CBk in antiphase, so the inverter carries almost no RF current.
+
+We hold the capacitance on each switch node at 1.08 times the series MIM,
+counting the node MIM, the switch junction and the rppd end. The cell's on/off
+ratio therefore stays below 2, and an off node swings at less than half the
+single-ended tank amplitude. Every bit is scaled from bit 0 (MIM areas, switch
+width and finger count), and the MIM sides were corrected once from simulation
+and put on the 5 nm grid.
+
+.. list-table:: Coarse cell sizes
+   :header-rows: 1
+
+   * - Bit
+     - Series MIM (CSPk, CSNk)
+     - Node MIM (CGPk, CGNk)
+     - Switch MSk
+     - Bias rppd (RPk, RNk)
+   * - 0
+     - 7.74 um square
+     - 6.34 um square
+     - 66u/0.13u, ng=12
+     - 0.5 x 100 um
+   * - 1
+     - 10.945 um
+     - 9.135 um
+     - 132u, ng=24
+     - 0.5 x 100 um
+   * - 2
+     - 15.485 um
+     - 13.045 um
+     - 264u, ng=48
+     - 0.5 x 100 um
+   * - 3
+     - 21.905 um
+     - 18.57 um
+     - 528u, ng=96
+     - 0.5 x 64 um
+   * - 4
+     - 30.99 um
+     - 26.32 um
+     - 1056u, ng=192
+     - 0.5 x 32 um
+   * - 5
+     - 43.84 um
+     - 37.255 um
+     - 2112u, ng=384
+     - 0.5 x 16 um
+
+The switches were sized for Q. With 44 um per unit bit the on-state Q of
+bit 5 was 84, and the bank with every bit on added 13% to the coil's
+conductance at 2.4 GHz. At 66 um per unit bit this falls to 9%. The upper
+bits' resistors give about 50 ns with their node, which keeps the off-state loss
+of the bank below 1% of the coil's. Bits 0 to 2 use 100 um, so their rppd
+capacitance stays a small part of the node. The inverters are 2u/0.13u PMOS
+and 1u/0.13u NMOS, because they drive only the far ends of the resistors.
+
+C_fix is two 9.95 um MIMs in antiparallel across OUTP and OUTN (0.30 pF
+differential), so each side carries one bottom plate. It was set so that
+C(coarse 0, fine 0) is 2.14 pF without the coil at typical, and must be trimmed
+again once the drawn blocks are extracted.
+
+Fine unit and array
+-------------------
+
+A unit is a 1.64 um square MIM (4.3 fF) from each tank node to a switch node,
+and a 2u/0.13u NMOS between the two switch nodes with its gate on F[k]. Each
+switch node goes to VSS through a 0.5 x 188 um rppd (about 98 kohm). The end
+capacitance of that resistor is most of the 11 fF on the node, and at 2.4 GHz
+the resistor leaves the node floating, so the unit steps by 0.60 fF. The array
+is 63 separate instances of the unit (XU[62:0]), so each unit can be placed on
+its own in the common-centroid layout.
+
+We bias the fine switch nodes to VSS in both states rather than to the
+complement of F[k]. An off unit then has its gate and both nodes at 0 V, and
+its nodes swing at only 0.27 of the tank (74 mV peak at 1.1 Vpp and 1.32 V),
+well below a threshold voltage and too small to forward-bias the junctions.
+When the unit is on, the gate sits at VDD above nodes at 0 V. This leaves out 63
+inverters, which would add 126 PSP devices to every whole-DCO transient. The
+fine_unit symbol keeps its VDD pin for the port order, but the pin is not used.
+
+.. list-table:: One fine unit alone, differential AC at 2.4 GHz (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Off
+     - On
+     - Step
+     - Q off
+     - Q on
+   * - tt
+     - 1.546 fF
+     - 2.148 fF
+     - 0.601 fF
+     - 50
+     - 94
+   * - ss_cold
+     - 1.648 fF
+     - 2.348 fF
+     - 0.700 fF
+     - 51
+     - 72
+   * - ff_hot
+     - 1.439 fF
+     - 1.946 fF
+     - 0.507 fF
+     - 50
+     - 103
+
+Results
+-------
+
+The cell figures come from a differential AC run at 2.4 GHz of each coarse cell
+alone, with the tank nodes held at VDD by the sources. Steps are per bit
+divided by 2^k.
+
+.. list-table:: Coarse cells alone (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - Step per LSB, bits 0 to 5
+     - On/off ratio
+     - Off node swing
+     - Cell Q on (bit 0 to bit 5)
+   * - tt
+     - 21.70 to 21.72 fF
+     - 1.91 to 1.93
+     - 0.48 of the tank
+     - 154 to 114
+   * - ss_cold
+     - 24.12 to 24.15 fF
+     - 1.93 to 1.95
+     - 0.49
+     - 122 to 94
+   * - ff_hot
+     - 19.25 to 19.30 fF
+     - 1.88 to 1.90
+     - 0.47
+     - 166 to 124
+
+.. list-table:: Whole banks alone, differential AC at 2.4 GHz (schematic, C_fix included)
+   :header-rows: 1
+
+   * - Corner
+     - Coarse all off
+     - Coarse all on
+     - Fine all off
+     - Fine all on
+   * - tt
+     - 1.779 pF, Q 453
+     - 3.147 pF, Q 138
+     - 97.4 fF, Q 50
+     - 135.3 fF, Q 94
+   * - ss_cold
+     - 1.939 pF, Q 465
+     - 3.459 pF, Q 112
+     - 103.8 fF, Q 51
+     - 147.9 fF, Q 72
+   * - ff_hot
+     - 1.619 pF, Q 433
+     - 2.834 pF, Q 149
+     - 90.7 fF, Q 50
+     - 122.6 fF, Q 103
+
+The tank figures below come from bench/fine_step.sp and bench/fine_step.py
+run around a version of spice/dco.spice in which the tail DAC, bias, detector,
+comparator and buffers were replaced by their loads, because those blocks were
+not yet drawn. That version had a 240 ohm tail resistor, 0.85 V on VG, and
+40 fF per side each for the detector and the buffer. C excludes the coil.
+
+.. list-table:: fine_step with stand-in blocks (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - step_khz
+     - range_coarse_lsb
+     - c_low_pf
+     - c_high_pf
+     - unit_ff
+     - coarse_step_ff
+   * - tt
+     - 394
+     - 1.74
+     - 2.140
+     - 3.546
+     - 0.601
+     - 21.74
+   * - ss_cold
+     - 409
+     - 1.83
+     - 2.311
+     - 3.875
+     - 0.700
+     - 24.15
+   * - ff_hot
+     - 376
+     - 1.65
+     - 1.971
+     - 3.219
+     - 0.507
+     - 19.40
+
+With the coil's 1.505 nH these capacitances give 2.18 to 2.80 GHz at typical,
+2.08 to 2.70 GHz at ss_cold and 2.29 to 2.92 GHz at ff_hot, before extraction
+and before the coil's series loss.
+
+At typical, C(coarse 0, fine 0) is made up of 1.48 pF of off coarse cells,
+0.30 pF of C_fix, 0.10 pF of off fine units, 0.14 pF of core (the pair at its
+quiescent bias with VG at 0.85 V), 0.085 pF of wire loads and 0.04 pF of
+stand-in loads. The off cells carry 0.11 pF more than the plan's 1.37 pF
+because their on/off ratio is 1.92 instead of 2, and the core carries 0.04 pF
+more, so C_fix is 0.30 pF rather than 0.45 pF.
+
+bench/fine_dnl.sp run through signoff at tt with 20 mismatch samples gave
+dnl_lsb from 0.015 to 0.025 (worst 0.0245 at sample 12), with the mean unit
+between 0.601 and 0.602 fF.
+
+Stress
+------
+
+A transient with OUTP and OUTN driven at 1.1 Vpp differential around 1.32 V
+(ff_hot, all coarse bits off, alternate fine units on) put the off coarse switch
+nodes at 1.450 V peak against their gates at 0 V. The switch Vds stayed below
+0.27 V, the off fine nodes swung by 74 mV and the on fine nodes by 3 mV. The
+whole-circuit stress rows still have to show this through start-up and band
+changes.
+
+Benches
+-------
+
+fine_step drives a 1 A AC current into OUTP and out of OUTN of the whole DCO
+at 2.4 GHz, with EN high, CLK low and DAC code 8. A second coil instance sits
+alone in the same deck, and its admittance is subtracted from the tank's, so
+no coil value appears twice. A .control loop steps the logic sources through
+71 states (all off, each fine unit alone, each coarse bit alone, all on). The
+post script takes the largest coarse transition from the bit steps over all 63
+codes, and the fine step at the top of the band as f/2 x dC/C with f from
+C(coarse 0, fine 0) and the coil's inductance. The coil's own end capacitance
+is seen as part of that inductance, so c_low_pf leaves it out.
+
+fine_dnl holds the array's ports at the supply through the AC sources and turns
+each unit on alone. The post script prints dnl_lsb, the largest
+``|step / mean step - 1|`` over the 63 units. Both post scripts stop with an error
+on a missing, garbled or truncated table, or on a table that lacks a state.
+
+Open items
+----------
+
+- fine_step has not run on the whole dco, because tail_dac, bias, peak_det,
+  comparator and buffer have no schematics yet. The committed deck was run only
+  around the stand-in version described above.
+- C_fix must be trimmed once the real detector and buffer loads, and later the
+  extracted values, are known.
+- With every coarse bit on, the bank adds about 9% to the coil's conductance
+  at 2.4 GHz (bank Q 138). The start-code swing at the bottom of the band has
+  to absorb this loss, and the startup rows at coarse 48 will show whether it
+  does.

@@ -1,0 +1,327 @@
+Tail DAC and bias
+=================
+
+The tail DAC sets the current of the class-C pair and holds the tail node with
+its capacitor. The bias block turns the 20 uA bench reference into the DAC gate
+voltage NB, the core gate bias VG and the detector current IBD, and it scales
+the DAC unit with the coarse quarter C[5:4]. Both are xschem schematics.
+
+Every figure in this note comes from schematic netlists. Most come from block
+testbenches of core, tail_dac and bias with the coil model and an ideal
+capacitor in place of the banks, and a few from the whole DCO. Each table and
+figure names its testbench and corner.
+
+Tail DAC
+--------
+
+The DAC has four binary bits. Each bit is one NMOS current device with its
+gate always on NB, and a pair of NMOS switches steers its current either into
+TAIL (D high) or into VDD (D low). An inverter per bit drives the VDD-side
+switch. A code step therefore only moves the drain node of a bit, and the gate
+charge on NB stays where it is.
+
+The current devices are 0.5 um long with 5 um fingers. The unit is 50u/0.5u, a
+W/L of 100, which keeps Vdsat near 0.13 V at full scale and ss_cold. The tail
+switches are sized for a drop below 20 mV at 1.08 V and -40 C with the tail
+raised by the swing. The VDD-side switches are a sixth of that width, since
+they only need to hold the bit's drain near the tail level while the current
+is dumped. The tail capacitor is two 58 um squares of cap_cmim (10 pF), because
+one MIM may not exceed 5625 um2.
+
+.. list-table:: tail_dac ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - TAIL
+     - inout
+     - core tail node, holds the 10 pF tail capacitor
+   * - NB
+     - in
+     - DAC gate bias from the bias block
+   * - D3 to D0
+     - in
+     - tail code, CMOS levels (input charge 0.8 pF on D3, 0.1 pF on D0)
+   * - VDD, VSS
+     - supply
+     -
+
+.. list-table:: tail_dac devices
+   :header-rows: 1
+
+   * - Bit
+     - Current device (M0 to M3)
+     - Tail switch (M4 to M7)
+     - VDD switch (M8 to M11)
+     - Inverter P/N (M12 to M19)
+   * - 0
+     - 50u/0.5u, ng=10
+     - 90u/0.13u, ng=18
+     - 15u/0.13u, ng=3
+     - 0.6u / 0.3u
+   * - 1
+     - 100u, ng=20
+     - 180u, ng=36
+     - 30u, ng=6
+     - 1u / 0.5u
+   * - 2
+     - 200u, ng=40
+     - 360u, ng=72
+     - 60u, ng=12
+     - 2u / 1u
+   * - 3
+     - 400u, ng=80
+     - 720u, ng=144
+     - 120u, ng=24
+     - 4u (ng=2) / 2u
+
+Bias
+----
+
+IREF flows into a 5u/4u NMOS diode. A matched device copies it into a PMOS
+diode (PB, eight fingers of 2u/0.5u at 2.5 uA each), and every current of the
+block is a number of these PMOS fingers.
+
+- NB comes from six fingers, one more through a switch on C4, two more through
+  a switch on C5 and one more through two switches in series when C5 and C4
+  are both high. They feed a diode that is one finger of the DAC unit, and the
+  unit is ten such fingers. It steps by 0.75, 0.875, 1.0 and 1.25 of its
+  C5 C4 = 10 value (0.80, 0.94, 1.07 and 1.34 of I0, about 198 uA at tt). The
+  bottom quarter gets the extra finger because it has both the lowest tank
+  impedance and the most bank loss. The diode reaches the NB pin through
+  5 kohm rppd.
+- VG comes from 56 fingers (140 uA) into two core fingers (10u/0.13u) stacked
+  on 2.35 kohm rppd. The replica runs near the pair's full-scale density, so
+  the quiescent tail at full scale sits near the replica's source (0.31 V at
+  ss_cold) and the DAC keeps its margin.
+- IBD is four fingers (10 uA) into the detector's own diode.
+
+We scale the current on the PMOS side rather than switching the IREF diode
+itself, so that IBD and VG do not move with the coarse quarter. The quarter
+switches are 2u/0.13u NMOS with their gates on C4 and C5 and no inverter. They
+sit between a PMOS leg and the diode node, so their drop does not matter while
+the leg stays saturated.
+
+While EN is low, a PMOS pulls PB to VDD, which turns every leg off, and NMOS
+devices hold IREF, NB and VG at VSS. The off current of IBD is below 3 nA.
+
+.. list-table:: bias ports
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Function
+   * - IREF
+     - inout
+     - 20 uA from the bench, flowing into the pin
+   * - EN
+     - in
+     - enable, active high
+   * - C5, C4
+     - in
+     - coarse quarter, CMOS levels
+   * - NB
+     - out
+     - DAC gate bias
+   * - VG
+     - out
+     - core gate bias
+   * - IBD
+     - out
+     - 10 uA sourced into the detector
+   * - VDD, VSS
+     - supply
+     -
+
+Enable sequence
+---------------
+
+The core's gates follow VG through 10 kohm into about 2.2 pF each, a 22 ns time
+constant on top of the time VG itself needs. If the DAC current comes up first,
+it pulls the tail to ground before the pair can carry the current, and the DAC
+leaves saturation. The bias block therefore holds NB at VSS until the core gates
+are up:
+
+- R3 (30 kohm) and C3 (0.55 pF) make a copy of the gate network's delay on VG.
+- M19 (0.5u/4u) trips when that copy passes about 0.6 V, two thirds of VG, and
+  pulls HOLD down against one 2.5 uA PMOS finger.
+- M21 holds NB at VSS while HOLD is high. NB then rises through 5 kohm.
+
+NB and VG reach 1% of their final values 100 to 150 ns after EN, well beyond
+the 20 ns first aimed for. Start-up at code 8 still completes within 160 ns in
+the block testbench. A time-limited PMOS boost on VG was tried first and
+dropped, because its strength changed too much between corners.
+
+Testbenches
+-----------
+
+Two block testbenches hold the coil, the core, tail_dac, bias, a 20 uA IREF
+source, a diode-connected NMOS as the IBD load, 200 ohm source resistance on
+every logic input and a 100 ps EN edge. The bank capacitance is an ideal
+differential capacitor: 2.2 pF for the top of the band (coarse 0, C5 C4 = 00),
+2.9 pF for the middle (coarse 32, 10), 3.6 pF for the bottom (coarse 63, 11),
+and 2.46 pF (coarse 16, 01) and 3.15 pF (coarse 48, 11) for the start-up rows.
+A 3 fC differential current pulse every 20 ns stands for the 1 mV imbalance.
+
+- Enable testbench: one code from EN, 300 or 400 ns, with the DAC margin taken
+  as Vds minus the model's vdss on every bit (the largest bit is the lowest).
+- Staircase testbench: code 8 for 300 ns from EN, then one code up every
+  80 ns to code 15, the swing taken over the last 15 ns of each code.
+
+The ideal capacitor has no loss. In the whole DCO (bench/startup.sp, schematic)
+the start code swings 0.65 to 0.76 times as much as in these testbenches,
+because the banks, buffers and detector load the tank.
+
+Results
+-------
+
+.. list-table:: Unit current (uA), bias operating point with one unit at 0.35 V drain
+   :header-rows: 1
+
+   * - C5 C4
+     - tt
+     - ss_cold
+     - ff_hot
+   * - 00
+     - 161
+     - 144
+     - 176
+   * - 01
+     - 187
+     - 167
+     - 203
+   * - 10
+     - 212
+     - 190
+     - 230
+   * - 11
+     - 262
+     - 235
+     - 284
+
+.. list-table:: Bias outputs, same operating point
+   :header-rows: 1
+
+   * - Output
+     - tt
+     - ss_cold
+     - ff_hot
+   * - VG (V)
+     - 0.909
+     - 0.959
+     - 0.825
+   * - Replica source (V)
+     - 0.332
+     - 0.311
+     - 0.325
+   * - NB at C5 C4 = 11 (V)
+     - 0.387
+     - 0.457
+     - 0.321
+   * - IBD (uA)
+     - 10.7
+     - 10.1
+     - 11.1
+
+.. list-table:: Swing (Vpp differential), staircase testbench, top / middle / bottom of the band
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Code 8
+     - 0.657 / 0.630 / 0.595
+     - 0.581 / 0.564 / 0.537
+     - 0.712 / 0.675 / 0.630
+   * - First code above 0.85 Vpp
+     - 10 / 10 / 11
+     - 11 / 11 / 12
+     - 10 / 10 / 10
+   * - Code 15
+     - 1.474 / 1.451 / 1.422
+     - 1.279 / 1.269 / 1.246
+     - 1.605 / 1.567 / 1.528
+   * - Tail switch drop at code 15 (mV)
+     - 6.1 / 6.5 / 6.8
+     - 18.1 / 16.6 / 15.6
+     - 3.3 / 3.8 / 4.3
+   * - Enable to 0.4 Vpp at code 8 (ns)
+     - 130 / 146 / 154
+     - 145 / 152 / 159
+     - 122 / 134 / 148
+
+.. list-table:: Start-up rows at code 8, enable testbench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Coarse 16: enable to 0.4 Vpp (ns)
+     - 121
+     - 133
+     - 112
+   * - Coarse 16: settled swing (Vpp)
+     - 0.683
+     - 0.606
+     - 0.736
+   * - Coarse 48: enable to 0.4 Vpp (ns)
+     - 118
+     - 127
+     - 112
+   * - Coarse 48: settled swing (Vpp)
+     - 0.755
+     - 0.672
+     - 0.806
+
+In the whole DCO, bench/startup.sp at ss_cold and coarse 48 gives 181.5 ns and
+0.477 Vpp.
+
+.. list-table:: DAC margin (V), enable testbench, code 15, C5 C4 = 11, 3.6 pF
+   :header-rows: 1
+
+   * - Window
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Settled oscillation
+     - 0.278
+     - 0.261
+     - 0.259
+   * - From 90% of the final DAC current
+     - 0.180
+     - 0.174
+     - 0.186
+   * - From 50% of the final DAC current
+     - 0.117
+     - 0.110
+     - 0.130
+   * - Whole run from EN
+     - -0.093
+     - 0.109
+     - -0.119
+
+At tt and ff_hot the tail sits near 15 mV while the DAC is off, so the whole-run
+minimum there is the instant of enable, before any DAC current flows. At
+ss_cold the tail starts near 0.36 V. In the whole DCO, bench/tail.sp at ss_cold
+gives 110.7 mV.
+
+The bias block draws about 0.26 mW at tt including IREF, most of it in the VG
+leg. At code 15 and the middle of the band the supply current of core, DAC and
+bias is 3.65 mA at tt.
+
+Open points
+-----------
+
+- The tail margin in the whole DCO is 110.7 mV at ss_cold, close to its limit.
+- NB and VG settle in 100 to 150 ns, not 20 ns.
+- Start-up at ss_cold and coarse 48 takes 181.5 ns in the whole DCO, close to
+  the 200 ns limit.
+- In the block testbench, code 8 settles above 0.68 Vpp at the top and middle
+  of the band when fast and hot (0.806 Vpp at coarse 48). In the whole DCO this
+  falls by a quarter or more.
+- The swing grows as about 0.5 V/mA times the tail current less 0.6 mA, so one
+  code raises it by 12 to 15% near 0.85 Vpp, not 10%.
+- IBD reads 10.1 to 11.1 uA because the PMOS legs are 0.5 um long.

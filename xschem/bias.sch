@@ -1,0 +1,181 @@
+v {xschem version=3.4.7 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+C {iopin.sym} 0 -320 0 1 {name=p1 lab=IREF}
+C {ipin.sym} 0 -280 0 0 {name=p2 lab=EN}
+C {ipin.sym} 0 -240 0 0 {name=p3 lab=C5}
+C {ipin.sym} 0 -200 0 0 {name=p4 lab=C4}
+C {opin.sym} 0 -160 0 1 {name=p5 lab=NB}
+C {opin.sym} 0 -120 0 1 {name=p6 lab=VG}
+C {opin.sym} 0 -80 0 1 {name=p7 lab=IBD}
+C {iopin.sym} 0 -40 0 1 {name=p8 lab=VDD}
+C {iopin.sym} 0 0 0 1 {name=p9 lab=VSS}
+T {REFERENCE MIRROR} 120 -420 0 0 0.3 0.3 {}
+T {DAC GATE BIAS} 720 -420 0 0 0.3 0.3 {}
+T {CORE GATE BIAS} 1920 -420 0 0 0.3 0.3 {}
+T {DETECTOR BIAS} 2320 -420 0 0 0.3 0.3 {}
+T {ENABLE} 120 380 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 0 0 0 {name=M1 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 -30 0 1 {name=l1 lab=IREF}
+C {lab_pin.sym} 180 0 0 0 {name=l2 lab=IREF}
+C {lab_pin.sym} 220 30 0 1 {name=l3 lab=VSS}
+C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
+T {4u long, so the mirror barely depends on its drain} 140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=PB}
+C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IREF}
+C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
+C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
+T {matched to M1, 20 uA into the PMOS diode} 340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M3 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 -330 0 1 {name=l9 lab=VDD}
+C {lab_pin.sym} 380 -300 0 0 {name=l10 lab=PB}
+C {lab_pin.sym} 420 -270 0 1 {name=l11 lab=PB}
+C {lab_pin.sym} 420 -300 0 1 {name=l12 lab=VDD}
+T {8 fingers of 2.5 uA, the unit of every PMOS leg} 340 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M4 l=0.5u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 -330 0 1 {name=l13 lab=VDD}
+C {lab_pin.sym} 780 -300 0 0 {name=l14 lab=PB}
+C {lab_pin.sym} 820 -270 0 1 {name=l15 lab=NBD}
+C {lab_pin.sym} 820 -300 0 1 {name=l16 lab=VDD}
+T {15 uA, 0.75 of the C5 C4 = 10 current} 740 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1020 -330 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 980 -300 0 0 {name=l18 lab=PB}
+C {lab_pin.sym} 1020 -270 0 1 {name=l19 lab=Y4}
+C {lab_pin.sym} 1020 -300 0 1 {name=l20 lab=VDD}
+T {2.5 uA step for C4} 940 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M6 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 -330 0 1 {name=l21 lab=VDD}
+C {lab_pin.sym} 1180 -300 0 0 {name=l22 lab=PB}
+C {lab_pin.sym} 1220 -270 0 1 {name=l23 lab=Y5}
+C {lab_pin.sym} 1220 -300 0 1 {name=l24 lab=VDD}
+T {5 uA step for C5} 1140 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1020 -30 0 1 {name=l25 lab=Y4}
+C {lab_pin.sym} 980 0 0 0 {name=l26 lab=C4}
+C {lab_pin.sym} 1020 30 0 1 {name=l27 lab=NBD}
+C {lab_pin.sym} 1020 0 0 1 {name=l28 lab=VSS}
+T {2u so it still conducts 5 uA at 1.08 V cold} 940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l29 lab=Y5}
+C {lab_pin.sym} 1180 0 0 0 {name=l30 lab=C5}
+C {lab_pin.sym} 1220 30 0 1 {name=l31 lab=NBD}
+C {lab_pin.sym} 1220 0 0 1 {name=l32 lab=VSS}
+T {matched to M7} 1140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M22 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1420 -330 0 1 {name=l33 lab=VDD}
+C {lab_pin.sym} 1380 -300 0 0 {name=l34 lab=PB}
+C {lab_pin.sym} 1420 -270 0 1 {name=l35 lab=Y6}
+C {lab_pin.sym} 1420 -300 0 1 {name=l36 lab=VDD}
+T {2.5 uA more for C5 C4 = 11 only} 1340 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 -30 0 1 {name=l37 lab=Y6}
+C {lab_pin.sym} 1380 0 0 0 {name=l38 lab=C5}
+C {lab_pin.sym} 1420 30 0 1 {name=l39 lab=Y7}
+C {lab_pin.sym} 1420 0 0 1 {name=l40 lab=VSS}
+T {matched to M7} 1340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=M24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 220 0 1 {name=l41 lab=Y7}
+C {lab_pin.sym} 1380 250 0 0 {name=l42 lab=C4}
+C {lab_pin.sym} 1420 280 0 1 {name=l43 lab=NBD}
+C {lab_pin.sym} 1420 250 0 1 {name=l44 lab=VSS}
+T {matched to M7} 1340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M9 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l45 lab=NBD}
+C {lab_pin.sym} 780 0 0 0 {name=l46 lab=NBD}
+C {lab_pin.sym} 820 30 0 1 {name=l47 lab=VSS}
+C {lab_pin.sym} 820 0 0 1 {name=l48 lab=VSS}
+T {one DAC unit finger, the unit is 10x} 740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 250 0 0 {name=R1 w=0.5e-6 l=9.5e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 800 220 0 1 {name=l49 lab=NBD}
+C {lab_pin.sym} 800 280 0 1 {name=l50 lab=NB}
+T {5 kohm, NB rises in about 10 ns once released} 740 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M10 l=0.5u w=112u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 -330 0 1 {name=l51 lab=VDD}
+C {lab_pin.sym} 1980 -300 0 0 {name=l52 lab=PB}
+C {lab_pin.sym} 2020 -270 0 1 {name=l53 lab=VG}
+C {lab_pin.sym} 2020 -300 0 1 {name=l54 lab=VDD}
+T {140 uA, charges the core gate network fast} 1940 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M11 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l55 lab=VG}
+C {lab_pin.sym} 1980 0 0 0 {name=l56 lab=VG}
+C {lab_pin.sym} 2020 30 0 1 {name=l57 lab=VS}
+C {lab_pin.sym} 2020 0 0 1 {name=l58 lab=VSS}
+T {two core fingers at the pair's full-scale density} 1940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=R2 w=1e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2000 220 0 1 {name=l59 lab=VS}
+C {lab_pin.sym} 2000 280 0 1 {name=l60 lab=VSS}
+T {2.35 kohm, puts the quiescent tail near 0.31 V cold} 1940 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=M12 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 -330 0 1 {name=l61 lab=VDD}
+C {lab_pin.sym} 2380 -300 0 0 {name=l62 lab=PB}
+C {lab_pin.sym} 2420 -270 0 1 {name=l63 lab=IBD}
+C {lab_pin.sym} 2420 -300 0 1 {name=l64 lab=VDD}
+T {4 fingers, 10 uA} 2340 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 200 500 0 0 {name=M13 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 220 470 0 1 {name=l65 lab=VDD}
+C {lab_pin.sym} 180 500 0 0 {name=l66 lab=EN}
+C {lab_pin.sym} 220 530 0 1 {name=l67 lab=ENB}
+C {lab_pin.sym} 220 500 0 1 {name=l68 lab=VDD}
+T {minimum inverter} 140 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 650 0 0 {name=M14 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 620 0 1 {name=l69 lab=ENB}
+C {lab_pin.sym} 180 650 0 0 {name=l70 lab=EN}
+C {lab_pin.sym} 220 680 0 1 {name=l71 lab=VSS}
+C {lab_pin.sym} 220 650 0 1 {name=l72 lab=VSS}
+T {minimum inverter} 140 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 500 500 0 0 {name=M15 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 520 470 0 1 {name=l73 lab=VDD}
+C {lab_pin.sym} 480 500 0 0 {name=l74 lab=EN}
+C {lab_pin.sym} 520 530 0 1 {name=l75 lab=PB}
+C {lab_pin.sym} 520 500 0 1 {name=l76 lab=VDD}
+T {holds every PMOS leg off} 440 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 650 0 0 {name=M16 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 620 0 1 {name=l77 lab=IREF}
+C {lab_pin.sym} 780 650 0 0 {name=l78 lab=ENB}
+C {lab_pin.sym} 820 680 0 1 {name=l79 lab=VSS}
+C {lab_pin.sym} 820 650 0 1 {name=l80 lab=VSS}
+T {takes IREF while disabled} 740 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1100 650 0 0 {name=M17 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1120 620 0 1 {name=l81 lab=NB}
+C {lab_pin.sym} 1080 650 0 0 {name=l82 lab=ENB}
+C {lab_pin.sym} 1120 680 0 1 {name=l83 lab=VSS}
+C {lab_pin.sym} 1120 650 0 1 {name=l84 lab=VSS}
+T {NB to VSS while disabled} 1040 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 650 0 0 {name=M18 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1420 620 0 1 {name=l85 lab=VG}
+C {lab_pin.sym} 1380 650 0 0 {name=l86 lab=ENB}
+C {lab_pin.sym} 1420 680 0 1 {name=l87 lab=VSS}
+C {lab_pin.sym} 1420 650 0 1 {name=l88 lab=VSS}
+T {VG to VSS while disabled} 1340 700 0 0 0.2 0.2 {}
+T {START-UP ORDER} 2020 380 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=R3 w=0.5e-6 l=57e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2100 470 0 1 {name=l89 lab=VG}
+C {lab_pin.sym} 2100 530 0 1 {name=l90 lab=GR}
+T {30 kohm with C3 lags VG like the core gates} 2040 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2300 500 0 0 {name=C3 model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
+C {lab_pin.sym} 2300 470 0 1 {name=l91 lab=GR}
+C {lab_pin.sym} 2300 530 0 1 {name=l92 lab=VSS}
+T {0.55 pF, light load on VG} 2240 550 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2500 650 0 0 {name=M19 l=4u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2520 620 0 1 {name=l93 lab=HOLD}
+C {lab_pin.sym} 2480 650 0 0 {name=l94 lab=GR}
+C {lab_pin.sym} 2520 680 0 1 {name=l95 lab=VSS}
+C {lab_pin.sym} 2520 650 0 1 {name=l96 lab=VSS}
+T {trips near 0.6 V, two thirds of VG} 2440 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2500 450 0 0 {name=M20 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2520 420 0 1 {name=l97 lab=VDD}
+C {lab_pin.sym} 2480 450 0 0 {name=l98 lab=PB}
+C {lab_pin.sym} 2520 480 0 1 {name=l99 lab=HOLD}
+C {lab_pin.sym} 2520 450 0 1 {name=l100 lab=VDD}
+T {one 2.5 uA finger as the sense load} 2440 500 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 650 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 620 0 1 {name=l101 lab=NB}
+C {lab_pin.sym} 2780 650 0 0 {name=l102 lab=HOLD}
+C {lab_pin.sym} 2820 680 0 1 {name=l103 lab=VSS}
+C {lab_pin.sym} 2820 650 0 1 {name=l104 lab=VSS}
+T {NB stays low until the core gates are up} 2740 700 0 0 0.2 0.2 {}
