@@ -2,9 +2,10 @@ DCO band edges, all banks on and all banks off
 .include dut.spice
 .include coarse_code.spice
 .include fixed_code.spice
+.include enabled.spice
 
-.param coarse=63 fine=63 code=12 ten=5n tstop=150n
-.tran 10p {tstop}
+.param coarse=63 fine=63 code=12 tstop=120n
+.tran 20p {tstop}
 
 .control
 set wr_singlescale

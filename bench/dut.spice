@@ -14,7 +14,7 @@ rvth vth_src vth 1k
 cvth vth 0 2p
 
 * SEARCH CLOCK, 25 MHz
-vclk clk_src 0 pulse(0 {vdd} 20n 100p 100p 19.9n 40n)
+vclk clk_src 0 pulse(0 {vdd} 5n 100p 100p 19.9n 40n)
 rclk clk_src clk 200
 
 * DAC CODE DRIVERS

@@ -3,13 +3,12 @@ fine and coarse steps from the tank's AC admittance at 2.4 GHz
 .include coarse_code.spice
 .param coarse=0 fine=0
 
-* DAC CODE 8 AND EN HIGH, so the tail and the pair sit at their quiescent bias
+* DAC CODE 8, so the tail and the pair sit at their quiescent bias
 vda3 da3 0 {vdd}
 vda2 da2 0 0
 vda1 da1 0 0
 vda0 da0 0 0
-ven en_src 0 {vdd}
-ren en_src en 200
+.include enabled.spice
 
 * DIFFERENTIAL AC DRIVE
 * A 1 A current into OUTP, so v(outp) - v(outn) is the tank's impedance.

@@ -10,13 +10,9 @@ adac [code3_d code2_d code1_d code0_d done_d sat_d] [da3 da2 da1 da0 done sat] d
 rdone done 0 1meg
 rsat sat 0 1meg
 
-* DONE, 55 ns LATE, so a run can stop once the settled swing has been seen
+* DONE, 30 ns LATE, so a run can stop once the settled swing has been seen
 alate done_d done_late_d done_delay
-.model done_delay d_buffer(rise_delay=55n fall_delay=55n input_load=1f)
+.model done_delay d_buffer(rise_delay=30n fall_delay=30n input_load=1f)
 alate_out [done_late_d] [done_late] dac_late
 .model dac_late dac_bridge(out_low=0 out_high={vdd} t_rise=50p t_fall=50p)
 rdone_late done_late 0 1meg
-
-* ENABLE, after one clock edge with EN low has reset the logic
-ven en_src 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
-ren en_src en 200

@@ -2,9 +2,10 @@ DCO frequency pushing at coarse 32, supply 25 mV either side
 .include dut.spice
 .include coarse_code.spice
 .include fixed_code.spice
+.include enabled.spice
 
-.param coarse=32 fine=32 code=12 ten=5n tstop=150n dvdd=-25m
-.tran 10p {tstop}
+.param coarse=32 fine=32 code=12 tstop=120n dvdd=-25m
+.tran 20p {tstop}
 
 .control
 set wr_singlescale

@@ -1,8 +1,9 @@
 DCO band change after the search, coarse 48 to 16 to 0 with no new search
 .include dut.spice
 .include logic.spice
+.include enable.spice
 
-.param fine=32 ten=50n tband1=720n tband2=820n tstop=920n
+.param fine=32 ten=10n tband1=680n tband2=780n tstop=880n
 
 * COARSE CODE 48, THEN 16, THEN 0
 vc5 c5_src 0 pwl(0 {vdd} {tband1} {vdd} {tband1+100p} 0)
@@ -14,7 +15,7 @@ vc2 c2 0 0
 vc1 c1 0 0
 vc0 c0 0 0
 
-.tran 10p {tstop}
+.tran 20p {tstop}
 
 .control
 set wr_singlescale

@@ -2,7 +2,7 @@ import numpy as np
 
 from waveform import MeasureError, crossings, frequency, logic_edge, post, swing_pp, window
 
-SETTLE = 30e-9   # after done, before the swing is read
+SETTLE = 5e-9    # after done; the last code was set a clock earlier
 SPAN = 20e-9     # window of the settled figures
 NEED = ["time", "v(outp)", "v(outn)", "v(bufp)", "v(bufn)", "v(done)", "v(sat)", "v(en)", "psup",
         "v(da3)", "v(da2)", "v(da1)", "v(da0)"]

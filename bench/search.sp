@@ -2,9 +2,10 @@ DCO amplitude search from enable, search logic in d_cosim
 .include dut.spice
 .include coarse_code.spice
 .include logic.spice
+.include enable.spice
 
-.param coarse=32 fine=32 ten=50n tstop=720n
-.tran 10p {tstop}
+.param coarse=32 fine=32 ten=10n tstop=700n
+.tran 20p {tstop}
 
 .control
 set wr_singlescale

@@ -2,9 +2,10 @@ DCO start-up at the start code from enable
 .include dut.spice
 .include coarse_code.spice
 .include fixed_code.spice
+.include enable.spice
 
 .param coarse=32 fine=32 ten=20n tstop=320n
-.tran 10p {tstop}
+.tran 20p {tstop}
 
 .control
 set wr_singlescale

@@ -3,17 +3,16 @@ DCO amplitude loop, one DAC code step from step to step+1 at a clock edge
 .include coarse_code.spice
 
 .func bit(value, k) {floor(value/2**k) - 2*floor(value/2**(k+1))}
-.param coarse=0 fine=32 step=8 ten=20n tstep=260n tstop=510n
+.param coarse=0 fine=32 step=8 tstep=125n tstop=285n
 
 * The code changes at a rising clock edge, and the comparator judges it at the next falling edge.
 vda3 da3 0 pwl(0 {vdd*bit(step, 3)} {tstep} {vdd*bit(step, 3)} {tstep+100p} {vdd*bit(step+1, 3)})
 vda2 da2 0 pwl(0 {vdd*bit(step, 2)} {tstep} {vdd*bit(step, 2)} {tstep+100p} {vdd*bit(step+1, 2)})
 vda1 da1 0 pwl(0 {vdd*bit(step, 1)} {tstep} {vdd*bit(step, 1)} {tstep+100p} {vdd*bit(step+1, 1)})
 vda0 da0 0 pwl(0 {vdd*bit(step, 0)} {tstep} {vdd*bit(step, 0)} {tstep+100p} {vdd*bit(step+1, 0)})
-ven en_src 0 pwl(0 0 {ten} 0 {ten+100p} {vdd})
-ren en_src en 200
+.include enabled.spice
 
-.tran 10p {tstop}
+.tran 20p {tstop}
 
 .control
 set wr_singlescale

@@ -2,9 +2,10 @@ DCO tail DAC headroom from enable, full-scale code, lowest tank impedance
 .include dut.spice
 .include coarse_code.spice
 .include fixed_code.spice
+.include enable.spice
 
 .param coarse=63 fine=63 code=15 ten=20n tstop=300n
-.tran 10p {tstop}
+.tran 20p {tstop}
 
 .control
 set wr_singlescale

@@ -137,19 +137,19 @@ devices hold IREF, NB and VG at VSS. The off current of IBD is below 3 nA.
 Enable sequence
 ---------------
 
-The core's gates follow VG through 10 kohm into about 2.2 pF each, a 22 ns time
+The core's gates follow VG through 3.3 kohm into about 2.2 pF each, a 7 ns time
 constant on top of the time VG itself needs. If the DAC current comes up first,
 it pulls the tail to ground before the pair can carry the current, and the DAC
 leaves saturation. The bias block therefore holds NB at VSS until the core gates
 are up:
 
-- R3 (30 kohm) and C3 (0.55 pF) make a copy of the gate network's delay on VG.
+- R3 (12 kohm) and C3 (0.55 pF) make a copy of the gate network's delay on VG.
 - M19 (0.5u/4u) trips when that copy passes about 0.6 V, two thirds of VG, and
   pulls HOLD down against one 2.5 uA PMOS finger.
 - M21 holds NB at VSS while HOLD is high. NB then rises through 5 kohm.
 
-NB and VG reach 1% of their final values 100 to 150 ns after EN, well beyond
-the 20 ns first aimed for. Start-up at code 8 still completes within 160 ns in
+With the core's first 10 kohm gate resistors, NB and VG reached 1% of their
+final values 100 to 150 ns after EN, well beyond the 20 ns first aimed for. Start-up at code 8 still completes within 160 ns in
 the block testbench. A time-limited PMOS boost on VG was tried first and
 dropped, because its strength changed too much between corners.
 

@@ -1,5 +1,5 @@
 // Amplitude search: raises the tail DAC code one step per clock until the detector reports the swing above threshold.
-`timescale 1ns / 1ps
+`timescale 1ns / 100ps
 
 module dco_search #(
     parameter logic [3:0] START_CODE = 4'd8,

@@ -57,7 +57,7 @@ def test_search_that_never_finishes_or_stops_short_fails():
     with pytest.raises(MeasureError):
         search.measure(search_table(done_at=1.0))
     with pytest.raises(MeasureError):
-        search.measure(search_table(done_at=360e-9))
+        search.measure(search_table(done_at=380e-9))
 
 
 def startup_table(tau=8e-9, start=1e-3, final=0.3, stop=320e-9):

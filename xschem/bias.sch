@@ -153,10 +153,10 @@ C {lab_pin.sym} 1420 680 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1420 650 0 1 {name=l88 lab=VSS}
 T {VG to VSS while disabled} 1340 700 0 0 0.2 0.2 {}
 T {START-UP ORDER} 2020 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=R3 w=0.5e-6 l=57e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=R3 w=0.5e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 470 0 1 {name=l89 lab=VG}
 C {lab_pin.sym} 2100 530 0 1 {name=l90 lab=GR}
-T {30 kohm with C3 lags VG like the core gates} 2040 550 0 0 0.2 0.2 {}
+T {12 kohm with C3 lags VG like the core gates (3.3 kohm into 2.2 pF)} 2040 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 500 0 0 {name=C3 model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 470 0 1 {name=l91 lab=GR}
 C {lab_pin.sym} 2300 530 0 1 {name=l92 lab=VSS}

@@ -31,11 +31,11 @@ C {sg13g2_pr/cap_cmim.sym} 640 80 0 0 {name=C2 model=cap_cmim w=36e-6 l=36e-6 m=
 T {matched to C1} 660 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 640 50 0 1 {name=l11 lab=OUTP}
 C {lab_pin.sym} 640 110 0 1 {name=l12 lab=G2}
-C {sg13g2_pr/rppd.sym} 1000 -80 0 0 {name=R1 w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
-T {10 kohm: 20 ns with C1 at enable, and 40x the tank impedance} 1020 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 -80 0 0 {name=R1 w=0.5e-6 l=6.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {3.3 kohm: 6.5 ns with C1, so the gate level follows an amplitude step; 12x the tank impedance} 1020 -100 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 -110 0 1 {name=l13 lab=VG}
 C {lab_pin.sym} 1000 -50 0 1 {name=l14 lab=G1}
-C {sg13g2_pr/rppd.sym} 1000 80 0 0 {name=R2 w=0.5e-6 l=19e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1000 80 0 0 {name=R2 w=0.5e-6 l=6.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 T {matched to R1} 1020 60 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1000 50 0 1 {name=l15 lab=VG}
 C {lab_pin.sym} 1000 110 0 1 {name=l16 lab=G2}
