@@ -1,7 +1,8 @@
 Trip point of the peak detector and comparator, driven through the tank impedance
 .include ../spice/coil.spice
 
-.param vth=0.745 rtank=250 fdrive=2.4e9 buffers=0
+* rtank scales the drive to the loaded tank's impedance with trapezoidal steps, so the levels land as written.
+.param vth=0.745 rtank=266 fdrive=2.4e9 buffers=0
 
 * SUPPLY AND REFERENCES
 vsup vdd 0 {vdd}

@@ -91,12 +91,14 @@ IBD moves PK against REF by 0.2 mV.
 Comparator
 ----------
 
-A resistively loaded PMOS pair (32u/1u, 60 kohm loads, 18 kohm tail resistor)
-amplifies PK minus REF by about 8 ahead of a StrongARM latch with PMOS inputs.
-The latch evaluates while CLK is low and resets its outputs and its internal
-nodes to VSS while CLK is high, so it decides on the falling edge. A NOR SR
-latch holds the decision on ABOVE until the next one. ABOVE is high when INP is
-above INN.
+A resistively loaded PMOS pair (32u/1u, 18 kohm tail resistor) amplifies PK
+minus REF by 5.4 ahead of a StrongARM latch with PMOS inputs. Each
+preamplifier output has 42 kohm to VSS and 210 kohm to VDD. It sits at 0.41 to
+0.63 V when the inputs are equal and stays above 0.2 V when the pair is fully
+steered. The latch evaluates while CLK is low and clears O1 and O2 to VSS while
+CLK is high, so it decides on the falling edge. Two NMOS pull-downs driven by O1
+and O2 set and reset a latch of two minimum inverters, which holds the decision
+on ABOVE until the next one. ABOVE is high when INP is above INN.
 
 The preamplifier is there for two reasons. A latch with input devices large
 enough for matching kicked PK and REF by up to 0.3 V at every edge, and the two
@@ -106,6 +108,26 @@ offset by its gain. A 4 kohm rppd in series with each preamplifier gate filters
 the PK ripple at twice the tank frequency (about 40 mV peak to peak), which
 would otherwise reach the latch with little attenuation and move the decision
 with the sampling phase.
+
+Every node of the comparator stays within 0.1 V of the rails, so no device sees
+more than the supply plus 0.07 V. The kickback of the latch inputs still lands
+on the preamplifier outputs, and four choices keep it within bounds:
+
+- P1, P2 and T are not pulled to VSS during reset. They fall through the latch
+  only until M1 and M2 cut off, so T stays above 0.3 V rather than falling to
+  VSS. Both P nodes end every evaluation at VDD whatever the decision, so
+  leaving them floating adds no memory.
+- The resistors to VDD hold AN and AP above 0.2 V. With loads to VSS alone, a
+  115 mV input (PK 0.575 V and REF 0.69 V before enable) put one output at VSS
+  and the kick took it to -0.6 V.
+- M7 and M8 are 0.5u wide, which halves the charge that the falling clock
+  injects into O1 and O2.
+- The output latch has no series devices, so it has no floating node for the
+  clock edges to push above VDD.
+
+The pull-up resistors lower the preamplifier gain from 8.8 to 5.4, so the
+latch's NMOS pair M5 and M6 was widened to 4u to hold the offset at 0.70 mV
+sigma. The comparator has 17 MOS devices and 7 rppd.
 
 .. list-table:: comparator ports
    :header-rows: 1
@@ -142,23 +164,82 @@ with the sampling phase.
      - PMOS 32u/1u, ng=8
      - 0.55 mV sigma pair
    * - RLA, RLB
-     - rppd 1u x 230u
-     - 60 kohm loads, gain of 8, output near 0.43 V
+     - rppd 1u x 164u
+     - 42 kohm loads, gain of 5.4 with RUA and RUB
+   * - RUA, RUB
+     - rppd 0.5u x 410u
+     - 210 kohm to VDD, outputs held above 0.2 V
    * - MT
      - PMOS 4u/0.13u
      - latch tail, on while CLK is low
    * - M1, M2
      - PMOS 8u/0.5u, ng=2
      - latch inputs
-   * - M3, M4 / M5, M6
-     - PMOS 4u/0.3u / NMOS 2u/0.3u
-     - cross-coupled pairs, 0.3u long for matching
-   * - M7 to M10
+   * - M3, M4
+     - PMOS 4u/0.3u
+     - cross-coupled pair, 0.3u long for matching
+   * - M5, M6
+     - NMOS 4u/0.3u, ng=2
+     - cross-coupled pair, the largest term of the latch offset
+   * - M7, M8
+     - NMOS 0.5u/0.13u
+     - output reset switches
+   * - M9, M10
      - NMOS 1u/0.13u
-     - reset switches
-   * - M11 to M18
-     - PMOS 2u/0.13u, NMOS 0.5u/0.13u
-     - NOR SR latch
+     - set and reset pull-downs, stronger than the inverters' PMOS
+   * - M11 to M14
+     - PMOS 0.5u/0.13u, NMOS 0.5u/0.13u
+     - output latch inverters
+
+The figures below come from the schematic netlist. The stand-alone testbench
+drives INP and INN through 1 kohm with differences of +2, -2, +30 and -30 mV
+around 0.45 V, then 0.575 V against 0.69 V both ways, each for two clocks. CLK
+comes as the search bench drives it (0 to VDD, 100 ps edges through 200 ohm),
+and ABOVE drives 5 fF. The
+decision time uses 0.8 mV of alternating sign at the input level of the trip
+testbench (0.34, 0.41 and 0.48 V) and is taken from the clock's half-supply
+crossing to ABOVE at 90% of its swing. The offset comes from a bisection on
+the input difference with the kit's mismatch sections, 30 fixed seeds, at tt.
+
+.. list-table:: Comparator, stand-alone testbench
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Largest device voltage (V)
+     - 1.261
+     - 1.140
+     - 1.386
+   * - Lowest node (V)
+     - -0.061
+     - -0.060
+     - -0.066
+   * - Highest node above VDD (V)
+     - 0.032
+     - 0.032
+     - 0.030
+   * - Lowest preamplifier output (V)
+     - -0.022
+     - 0.001
+     - -0.007
+   * - Decision time, 0.8 mV input (ns)
+     - 1.49
+     - 2.09
+     - 1.17
+   * - Supply current (uA)
+     - 28
+     - 21
+     - 38
+   * - Offset, mean and sigma (mV)
+     - -0.06, 0.70
+     -
+     -
+
+In the trip testbench with the detector's own PK and REF, the largest device
+voltage in the comparator is 1.255 V at tt, 1.131 V at ss_cold and 1.382 V at
+ff_hot, and no node leaves the rails by more than 0.07 V.
 
 Buffer
 ------
@@ -190,7 +271,8 @@ Testbenches
 
 The trip testbench (bench/trip.sp) drives the coil model, resonated near
 2.4 GHz by a bench capacitor, with a differential bench current at 2.4 GHz
-through 20 kohm. The swing steps at each rising clock edge through 0.75,
+through 20 kohm. The drive is scaled to a 266 ohm tank, which puts the measured
+swings on the written levels with trapezoidal integration at 20 ps steps. The swing steps at each rising clock edge through 0.75,
 0.805, 0.82, 0.83 to 0.87 in steps of 0.01, 0.895 and 0.95 Vpp, and the
 comparator judges each level at the next falling edge. The post script takes the
 interpolated swing over the 5 ns before each falling edge and ABOVE 5 ns after
@@ -214,7 +296,7 @@ fixed seeds 1 to 30.
 Results
 -------
 
-.. list-table:: Trip point (Vpp), trip testbench
+.. list-table:: Trip point (Vpp), trip testbench through signoff sim, rtank 266 ohm
    :header-rows: 1
 
    * - Run
@@ -222,21 +304,21 @@ Results
      - ss_cold
      - ff_hot
    * - Nominal
-     - 0.854
      - 0.855
-     - 0.843
+     - 0.855
+     - 0.844
    * - 30 mismatch samples, mean and sigma
-     - 0.852, 0.0097
+     - 0.850, 0.0117
      -
      -
    * - Mean plus and minus 3 sigma
-     - 0.823 to 0.881
+     - 0.815 to 0.885
      -
      -
-   * - Switching buffers (buffers=1)
-     - 0.848
-     -
-     -
+
+With the first comparator and gear integration, the switching buffers
+(buffers=1) moved the tt trip point from 0.854 to 0.848 Vpp; that run was not
+repeated.
 
 .. list-table:: Detector and comparator, block testbenches
    :header-rows: 1
@@ -269,14 +351,14 @@ Results
      - 0.87 to 1.21
      - 0.96 to 1.32
      - 0.80 to 1.07
-   * - ABOVE settled after the clock edge, 0.8 mV input (ns)
-     - 1.63
-     - 2.06
-     - 1.38
+   * - ABOVE at 90% after the clock edge, 0.8 mV input (ns)
+     - 1.49
+     - 2.09
+     - 1.17
    * - Supply current, detector / comparator (uA)
-     - 42 / 18
-     - 41 / 12
-     - 43 / 26
+     - 42 / 28
+     - 41 / 21
+     - 43 / 38
 
 The 10% step moves PK by 12 to 13 mV, so PK changes by 0.16 V per Vpp of
 differential swing.
@@ -292,7 +374,7 @@ differential swing.
      - 1.16
    * - Comparator (0.5 mV steps)
      - 0.06
-     - 0.72
+     - 0.70
    * - Together
      -
      - 1.37
@@ -331,8 +413,8 @@ Open points
   1.4% to spare at the top of the window and 1.9% at the bottom.
 - The detector reaches the new level within 1.0 to 1.5 mV (about 1% of the
   trip point) 5 ns after a 10% step, and within 0.4 mV after 10 ns.
-- At ss_cold ABOVE takes 2.06 ns to settle for a 0.8 mV input, slightly over
-  2 ns. The latch itself has resolved by 1.32 ns.
+- At ss_cold ABOVE reaches 90% 2.09 ns after the clock edge for a 0.8 mV
+  input, slightly over 2 ns (comparator section above).
 - The trip result is resolved to 1.2%, so the mismatch sigma above carries
   about 0.35% of quantisation.
 - The tank load of detector and buffers is 82 fF per side at tt, 0.041 pF
