@@ -90,7 +90,9 @@ block is a number of these PMOS fingers.
   C5 C4 = 10 value (0.80, 0.94, 1.07 and 1.34 of I0, about 198 uA at tt). The
   bottom quarter gets the extra finger because it has both the lowest tank
   impedance and the most bank loss. The diode reaches the NB pin through
-  5 kohm rppd.
+  1 kohm rppd. A code step moves the DAC drains, whose gate-drain capacitance
+  kicks NB; with the first 5 kohm the kick took about 25 ns to recover, which
+  left the swing 0.9% short at the judging edge.
 - VG comes from 56 fingers (140 uA) into two core fingers (10u/0.13u) stacked
   on 2.35 kohm rppd. The replica runs near the pair's full-scale density, so
   the quiescent tail at full scale sits near the replica's source (0.31 V at
@@ -146,7 +148,7 @@ are up:
 - R3 (12 kohm) and C3 (0.55 pF) make a copy of the gate network's delay on VG.
 - M19 (0.5u/4u) trips when that copy passes about 0.6 V, two thirds of VG, and
   pulls HOLD down against one 2.5 uA PMOS finger.
-- M21 holds NB at VSS while HOLD is high. NB then rises through 5 kohm.
+- M21 holds NB at VSS while HOLD is high. NB then rises through 1 kohm.
 
 With the core's first 10 kohm gate resistors, NB and VG reached 1% of their
 final values 100 to 150 ns after EN, well beyond the 20 ns first aimed for. Start-up at code 8 still completes within 160 ns in
