@@ -1,22 +1,27 @@
 from waveform import MeasureError, envelope, logic_edge, post
 
+SETTLED = 0.5    # last share of each band's interval taken as settled
+
 
 def measure(table):
     time = table["time"]
     done = logic_edge(time, table["v(done)"], "done")
-    bands = (logic_edge(time, table["v(c5)"], "C5", "fall"), logic_edge(time, table["v(c4)"], "C4", "fall"))
-    if not done < bands[0] < bands[1]:
-        raise MeasureError("the band changes are not after the search, 48 to 16 and then 16 to 0")
+    band = logic_edge(time, table["v(band)"], "band change")
+    if not done < band:
+        raise MeasureError("the band change is not after the search")
     times, swings = envelope(time, table["v(outp)"] - table["v(outn)"])
     figures = {}
-    for name, start, stop in (("swing_48_vpp", done, bands[0]), ("swing_16_vpp", bands[0], bands[1]),
-                              ("swing_0_vpp", bands[1], time[-1])):
-        part = swings[(times > start + 0.5 * (stop - start)) & (times < stop)]
+    for name, start, stop in (("swing_from_vpp", done, band), ("swing_to_vpp", band, time[-1])):
+        part = swings[(times > start + SETTLED * (stop - start)) & (times < stop)]
         if len(part) < 10:
             raise MeasureError(f"too few cycles for {name}")
         figures[name] = part.mean()
+    after = swings[times > band]
+    if len(after) < 10:
+        raise MeasureError("too few cycles after the band change")
+    figures["swing_peak_vpp"] = after.max()
     return figures
 
 
 if __name__ == "__main__":
-    post("retune", "retune.txt", ["time", "v(outp)", "v(outn)", "v(done)", "v(en)", "v(c5)", "v(c4)"], measure)
+    post("retune", "retune.txt", ["time", "v(outp)", "v(outn)", "v(done)", "v(en)", "v(band)"], measure)

@@ -73,6 +73,14 @@ of the bank below 1% of the coil's. Bits 0 to 2 use 100 um, so their rppd
 capacitance stays a small part of the node. The inverters are 2u/0.13u PMOS
 and 1u/0.13u NMOS, because they drive only the far ends of the resistors.
 
+A resistor of 50 ns alone would also close a switch slowly. Its nodes start
+at VDD, so the switch has no gate drive until they come down, and during a
+band change the tank sits for tens of nanoseconds near the smallest
+capacitance while NB already serves the new code. Each cell therefore has an
+NMOS pull-down on each switch node with its gate on C[k] (4u for bit 5, halved
+per bit down to 0.5u). The nodes reach 0 V within a few nanoseconds of turn-on,
+and the pull-downs add about 1 fF of junction to an off node.
+
 C_fix is two 9.95 um MIMs in antiparallel across OUTP and OUTN (0.30 pF
 differential), so each side carries one bottom plate. It was set so that
 C(coarse 0, fine 0) is 2.14 pF without the coil at typical, and must be trimmed
@@ -81,23 +89,40 @@ again once the drawn blocks are extracted.
 Fine unit and array
 -------------------
 
-A unit is a 1.64 um square MIM (4.3 fF) from each tank node to a switch node,
-and a 2u/0.13u NMOS between the two switch nodes with its gate on F[k]. Each
-switch node goes to VSS through a 0.5 x 188 um rppd (about 98 kohm). The end
-capacitance of that resistor is most of the 11 fF on the node, and at 2.4 GHz
-the resistor leaves the node floating, so the unit steps by 0.60 fF. The array
-is 63 separate instances of the unit (XU[62:0]), so each unit can be placed on
-its own in the common-centroid layout.
+A unit is a 1.64 um square MIM (4.3 fF) from each tank node to a switch node
+(SWP, SWN), a 2.2 um square MIM (7.6 fF) from each switch node to VSS, and a
+2u/0.13u NMOS between the two switch nodes with its gate on F[k]. With the
+switch on, the unit adds half the series MIM. With it off, the series MIM sees
+about 10.7 fF on its node, so the unit steps by about 0.62 fF at typical.
+Because the node capacitance is a MIM, the step follows the MIM corner as the
+coarse bank does, and the fine range in coarse steps barely moves across
+corners.
+
+Each switch node goes to VSS through one 0.5 x 20 um rhigh (59 kohm at
+typical, 39 kohm at ff_hot). The kit's resistor models put half of a
+resistor's capacitance at each end. On silicon it is spread along the body, and
+at 2.4 GHz a resistor whose RC is well above 1/omega is seen only near the
+node, with an admittance close to sqrt(j omega C / R). The bias resistor must
+therefore stay short, so that the end model holds. At 20 um, omega RC is 1.7.
+The model puts 1.0 fF of the resistor on the node, while a distributed line of
+the same size gives 0.62 fF with 56 kohm of equivalent loss. The simulated step
+is therefore about 2% below the one to expect on silicon. The rhigh also
+settles the node to within 0.1 mV 20 ns after an F edge at ss_cold. See
+failures/fine_unit_distributed_rc for the unit that relied on the rppd's own
+capacitance.
+
+The array is 63 separate instances of the unit (XU[62:0]), so each unit can be
+placed on its own in the common-centroid layout.
 
 We bias the fine switch nodes to VSS in both states rather than to the
 complement of F[k]. An off unit then has its gate and both nodes at 0 V, and
-its nodes swing at only 0.27 of the tank (74 mV peak at 1.1 Vpp and 1.32 V),
-well below a threshold voltage and too small to forward-bias the junctions.
-When the unit is on, the gate sits at VDD above nodes at 0 V. This leaves out 63
-inverters, which would add 126 PSP devices to every whole-DCO transient. The
-fine_unit symbol keeps its VDD pin for the port order, but the pin is not used.
+its nodes swing at only 0.28 of the tank, well below a threshold voltage and
+too small to forward-bias the junctions. When the unit is on, the gate sits at
+VDD above nodes at 0 V. This leaves out 63 inverters, which would add 126 PSP
+devices to every whole-DCO transient. The fine_unit symbol keeps its VDD pin for
+the port order, but the pin is not used.
 
-.. list-table:: One fine unit alone, differential AC at 2.4 GHz (schematic)
+.. list-table:: One fine unit alone, differential AC at 2.4 GHz with its ports at VDD (schematic)
    :header-rows: 1
 
    * - Corner
@@ -107,23 +132,28 @@ fine_unit symbol keeps its VDD pin for the port order, but the pin is not used.
      - Q off
      - Q on
    * - tt
-     - 1.546 fF
+     - 1.533 fF
      - 2.148 fF
-     - 0.601 fF
-     - 50
+     - 0.615 fF
+     - 36
      - 94
    * - ss_cold
-     - 1.648 fF
+     - 1.664 fF
      - 2.348 fF
-     - 0.700 fF
-     - 51
+     - 0.684 fF
+     - 55
      - 72
    * - ff_hot
-     - 1.439 fF
+     - 1.404 fF
      - 1.946 fF
-     - 0.507 fF
-     - 50
+     - 0.542 fF
+     - 23
      - 103
+
+The off-state Q is set by the rhigh. A longer resistor would show less loss in
+the model but not on silicon, because beyond about one RC length its far end is
+no longer seen. The 63 off units together add about 1.1% to the coil's
+conductance at typical and 1.6% at ff_hot.
 
 Results
 -------
@@ -167,17 +197,17 @@ divided by 2^k.
    * - tt
      - 1.779 pF, Q 453
      - 3.147 pF, Q 138
-     - 97.4 fF, Q 50
+     - 96.6 fF, Q 36
      - 135.3 fF, Q 94
    * - ss_cold
      - 1.939 pF, Q 465
      - 3.459 pF, Q 112
-     - 103.8 fF, Q 51
+     - 104.8 fF, Q 55
      - 147.9 fF, Q 72
    * - ff_hot
      - 1.619 pF, Q 433
      - 2.834 pF, Q 149
-     - 90.7 fF, Q 50
+     - 88.5 fF, Q 23
      - 122.6 fF, Q 103
 
 The tank figures below come from bench/fine_step.sp and bench/fine_step.py
@@ -222,6 +252,43 @@ With the coil's 1.505 nH these capacitances give 2.18 to 2.80 GHz at typical,
 2.08 to 2.70 GHz at ss_cold and 2.29 to 2.92 GHz at ff_hot, before extraction
 and before the coil's series loss.
 
+The same bench run through signoff on the whole dco, with every block as its
+schematic and the rhigh-biased fine unit, gave the figures below. The unit
+holds the fine step near 400 kHz at every corner, and the totals at both ends
+of the band stay within 0.0021 pF of the rppd-biased unit.
+
+.. list-table:: fine_step on the whole dco (schematic)
+   :header-rows: 1
+
+   * - Corner
+     - step_khz
+     - range_coarse_lsb
+     - c_low_pf
+     - c_high_pf
+     - unit_ff
+     - coarse_step_ff
+   * - tt
+     - 401.0
+     - 1.714
+     - 2.1462
+     - 3.5554
+     - 0.6146
+     - 22.60
+   * - ss_cold
+     - 400.9
+     - 1.730
+     - 2.3056
+     - 3.8712
+     - 0.6842
+     - 24.91
+   * - ff_hot
+     - 398.9
+     - 1.698
+     - 1.9811
+     - 3.2331
+     - 0.5423
+     - 20.11
+
 At typical, C(coarse 0, fine 0) is made up of 1.48 pF of off coarse cells,
 0.30 pF of C_fix, 0.10 pF of off fine units, 0.14 pF of core (the pair at its
 quiescent bias with VG at 0.85 V), 0.085 pF of wire loads and 0.04 pF of
@@ -229,9 +296,8 @@ stand-in loads. The off cells carry 0.11 pF more than the plan's 1.37 pF
 because their on/off ratio is 1.92 instead of 2, and the core carries 0.04 pF
 more, so C_fix is 0.30 pF rather than 0.45 pF.
 
-bench/fine_dnl.sp run through signoff at tt with 20 mismatch samples gave
-dnl_lsb from 0.015 to 0.025 (worst 0.0245 at sample 12), with the mean unit
-between 0.601 and 0.602 fF.
+bench/fine_dnl.sp run through signoff at tt with 3 mismatch samples gave
+dnl_lsb from 0.017 to 0.022, with the mean unit between 0.614 and 0.616 fF.
 
 Stress
 ------
@@ -239,7 +305,9 @@ Stress
 A transient with OUTP and OUTN driven at 1.1 Vpp differential around 1.32 V
 (ff_hot, all coarse bits off, alternate fine units on) put the off coarse switch
 nodes at 1.450 V peak against their gates at 0 V. The switch Vds stayed below
-0.27 V, the off fine nodes swung by 74 mV and the on fine nodes by 3 mV. The
+0.27 V, the off fine nodes swung by 74 mV and the on fine nodes by 3 mV. That
+run used the earlier rppd-biased fine unit. The present unit's off nodes swing
+at 0.29 of the tank instead of 0.27, about 80 mV in the same case. The
 whole-circuit stress rows still have to show this through start-up and band
 changes.
 
@@ -264,9 +332,11 @@ on a missing, garbled or truncated table, or on a table that lacks a state.
 Open items
 ----------
 
-- fine_step has not run on the whole dco, because tail_dac, bias, peak_det,
-  comparator and buffer have no schematics yet. The committed deck was run only
-  around the stand-in version described above.
+- fine_dnl has run with 3 mismatch samples on the rhigh-biased unit, not yet
+  with the row's full count.
+- The fine array layout must keep each bias resistor as one short rhigh. A
+  longer or wider one needs the distributed estimate again before its
+  simulated step can be trusted.
 - C_fix must be trimmed once the real detector and buffer loads, and later the
   extracted values, are known.
 - With every coarse bit on, the bank adds about 9% to the coil's conductance

@@ -4,7 +4,7 @@ Tail DAC and bias
 The tail DAC sets the current of the class-C pair and holds the tail node with
 its capacitor. The bias block turns the 20 uA bench reference into the DAC gate
 voltage NB, the core gate bias VG and the detector current IBD, and it scales
-the DAC unit with the coarse quarter C[5:4]. Both are xschem schematics.
+the DAC unit with the coarse eighth C[5:3]. Both are xschem schematics.
 
 Every figure in this note comes from schematic netlists. Most come from block
 testbenches of core, tail_dac and bias with the coil model and an ideal
@@ -83,16 +83,21 @@ IREF flows into a 5u/4u NMOS diode. A matched device copies it into a PMOS
 diode (PB, eight fingers of 2u/0.5u at 2.5 uA each), and every current of the
 block is a number of these PMOS fingers.
 
-- NB comes from six fingers, one more through a switch on C4, two more through
-  a switch on C5 and one more through two switches in series when C5 and C4
-  are both high. They feed a diode that is one finger of the DAC unit, and the
-  unit is ten such fingers. It steps by 0.75, 0.875, 1.0 and 1.25 of its
-  C5 C4 = 10 value (0.80, 0.94, 1.07 and 1.34 of I0, about 198 uA at tt). The
-  bottom quarter gets the extra finger because it has both the lowest tank
-  impedance and the most bank loss. The diode reaches the NB pin through
-  1 kohm rppd. A code step moves the DAC drains, whose gate-drain capacitance
-  kicks NB; with the first 5 kohm the kick took about 25 ns to recover, which
-  left the swing 0.9% short at the judging edge.
+- NB comes from 54 fingers, five more through a switch on C3, eight more
+  through a switch on C4, 15 more through a switch on C5 and three more through
+  two switches in series when C5 and C4 are both high. They feed a diode of
+  eight DAC-unit fingers, and the unit is ten such fingers. Each coarse eighth
+  therefore has its own current, from 54 fingers at coarse 0 to 7 up to 85 at
+  coarse 56 to 63 (the C5 C4 C3 table below). The steps are set so that start
+  code 8 at the low-current end of each eighth still reaches 0.4 Vpp when slow
+  and cold, while at the high-current end it stays below 0.8 Vpp when fast and
+  hot. The leg switches are sized with their currents, since their source sits
+  on the diode node. The diode reaches the NB pin through about 200 ohm
+  of rppd, so NB settles in about 2 ns. A code step moves the DAC drains,
+  whose gate-drain capacitance kicks NB, and a coarse eighth change moves NB
+  itself. With the first diode of one finger behind 5 kohm and then 1 kohm,
+  the kick took 15 to 25 ns to recover, which left the swing up to 1.1% short
+  at the judging edge.
 - VG comes from 56 fingers (140 uA) into two core fingers (10u/0.13u) stacked
   on 2.35 kohm rppd. The replica runs near the pair's full-scale density, so
   the quiescent tail at full scale sits near the replica's source (0.31 V at
@@ -100,10 +105,29 @@ block is a number of these PMOS fingers.
 - IBD is four fingers (10 uA) into the detector's own diode.
 
 We scale the current on the PMOS side rather than switching the IREF diode
-itself, so that IBD and VG do not move with the coarse quarter. The quarter
-switches are 2u/0.13u NMOS with their gates on C4 and C5 and no inverter. They
-sit between a PMOS leg and the diode node, so their drop does not matter while
-the leg stays saturated.
+itself, so that IBD and VG do not move with the coarse code. The leg switches
+are NMOS with their gates on C3, C4 and C5 and no inverter. They sit between a
+PMOS leg and the diode node, so their drop does not matter while the leg stays
+saturated.
+
+.. list-table:: NB leg fingers (2.5 uA each) against the coarse code
+   :header-rows: 1
+
+   * - C5 C4
+     - C3 = 0
+     - C3 = 1
+   * - 00 (coarse 0 to 15)
+     - 54
+     - 59
+   * - 01 (16 to 31)
+     - 62
+     - 67
+   * - 10 (32 to 47)
+     - 69
+     - 74
+   * - 11 (48 to 63)
+     - 80
+     - 85
 
 While EN is low, a PMOS pulls PB to VDD, which turns every leg off, and NMOS
 devices hold IREF, NB and VG at VSS. The off current of IBD is below 3 nA.
@@ -120,9 +144,9 @@ devices hold IREF, NB and VG at VSS. The off current of IBD is below 3 nA.
    * - EN
      - in
      - enable, active high
-   * - C5, C4
+   * - C5, C4, C3
      - in
-     - coarse quarter, CMOS levels
+     - coarse eighth, CMOS levels
    * - NB
      - out
      - DAC gate bias
@@ -145,10 +169,13 @@ it pulls the tail to ground before the pair can carry the current, and the DAC
 leaves saturation. The bias block therefore holds NB at VSS until the core gates
 are up:
 
-- R3 (12 kohm) and C3 (0.55 pF) make a copy of the gate network's delay on VG.
+- R3 (48 kohm) and C3 (0.55 pF) make a copy of VG that lags by about 26 ns,
+  several times the gate network's 7 ns, so the gates are close to VG when NB
+  is released. With the fast NB, a copy that only matched the gate network let
+  the full-scale DAC pull the tail below saturation (tail bench, ss_cold).
 - M19 (0.5u/4u) trips when that copy passes about 0.6 V, two thirds of VG, and
   pulls HOLD down against one 2.5 uA PMOS finger.
-- M21 holds NB at VSS while HOLD is high. NB then rises through 1 kohm.
+- M21 holds NB at VSS while HOLD is high. NB then rises through about 200 ohm.
 
 With the core's first 10 kohm gate resistors, NB and VG reached 1% of their
 final values 100 to 150 ns after EN, well beyond the 20 ns first aimed for. Start-up at code 8 still completes within 160 ns in
@@ -177,6 +204,11 @@ because the banks, buffers and detector load the tank.
 
 Results
 -------
+
+These block results come from the first bias design, whose quarters ran at
+6, 7, 8 and 10 fingers behind a one-finger NB diode. The block testbenches
+have not been re-run since. The whole-DCO benches in the datasheet hold the
+present design.
 
 .. list-table:: Unit current (uA), bias operating point with one unit at 0.35 V drain
    :header-rows: 1

@@ -17,7 +17,7 @@ signoff/pending are built but not yet met, or not yet built.
      - Test or run
    * - Start code 6 settles at 0.35 to 0.39 Vpp at coarse 48, slow and cold, and near 0.13 Vpp at 85 C with worst-case MIM, since Rp falls as f squared; a higher code then breaks the start swing limit at coarse 16, fast
      - high
-     - The bias block scales the DAC unit by C[5:4] (0.80, 0.93, 1.07, 1.20), and the start code is 8 (about 0.57 Vpp)
+     - The bias block scales the DAC unit by C[5:4] (by C[5:3] since the second review), and the start code is 8 (about 0.57 Vpp)
      - Rows startup and start_below_window at coarse 16 and 48 at every corner (bench startup)
    * - A gate-switched DAC takes gate charge from NB at the 7 to 8 and 11 to 12 carries, so the tail current stops for 7 to 27 ns and the search overshoots to 1.04 to 1.12 Vpp
      - high
@@ -37,8 +37,8 @@ signoff/pending are built but not yet met, or not yet built.
      - Project rows trip (every corner) and trip_mismatch (30 samples, 3 sigma) on bench trip
    * - A search at coarse 48 then a move to coarse 16 or 0 at 1.32 V raises the swing to 1.17 to 1.55 Vpp, and an off coarse cell's node reaches 1.50 to 1.55 V against its gate at 0 V
      - high
-     - Band-scaled current holds the swing within about 10% through a band change, off nodes swing at 0.5 of the tank at most, and the datasheet asks for a new search after a band change
-     - Project row retune_stress at ff_hot (bench retune)
+     - Band-scaled current holds the swing within about 10% through a band change, and off nodes swing at 0.5 of the tank at most
+     - Project rows retune_stress and retune_stress_up at ff_hot (bench retune), now as direct changes (see the second review)
    * - The tail capacitor and the pair's rectified current form an amplitude loop that squegs above about 25 pF at coarse 0 and 35 pF at coarse 16 when fast
      - medium
      - C_tail within 5 to 15 pF and the loop shown stable
@@ -51,3 +51,30 @@ signoff/pending are built but not yet met, or not yet built.
      - low
      - Peaks and zero crossings are interpolated in the post scripts, which are tested on synthetic sines, and the search rows run at coarse 16 and 48 only
      - tests/test_waveform.py (interpolated peaks on coarse and uneven steps); the comparison run of the search at the CI step and at 3 ps is not yet made
+
+Second review
+-------------
+
+A second reading of the plan and the specification raised three more cases.
+Each held for the first design and was shown by one run before it was fixed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Every amplitude run sat at the high-current end of a coarse quarter (coarse 16, 32, 48). At the low-current end the swing per DAC code is lower, and the search at ss_cold, coarse 15, ran out of codes at 0.848 Vpp with sat high
+     - high
+     - The quarter currents were raised, most at the top of the band, NB now also steps with C3 so each eighth has its own current, and the leg switches in the bias block were scaled with their currents. Start code 8 at the low-current end of an eighth was also found below 0.4 Vpp at ss_cold, and the C3 step fixed that too
+     - Project rows swing_band_edges and search_unsaturated at ss_cold, coarse 15, 31, 47 and 63; startup_band_edges at ss_cold, the last code of each eighth; start_below_window_band_edges at ff_hot, the first code of each eighth
+   * - The fine unit took most of its off-state node capacitance from its 188 um rppd, which the kit model lumps at the ends. As ten series pieces the step grew from 0.60 to 0.96 fF, and the fine step to 598 to 668 kHz
+     - high
+     - A MIM to VSS sets each switch node's capacitance, and the bias resistor is one short rhigh (omega RC 1.7), whose end model is within about 2%
+     - Rows fine_step and fine_range at every corner (bench fine_step); tests/test_fine_unit.py holds the resistor short
+   * - The retune run moved from coarse 48 to 16 and then to 0, never in one large jump. After a direct change from 63 to 0 at ff_hot the swing rose from 0.94 to 1.11 Vpp, because NB took about 15 ns to follow C[5:4] while the tank answered in a few. Stress stayed at 1.42 V, set during the search
+     - medium
+     - A larger NB diode behind about 200 ohm settles NB in about 2 ns, ahead of the tank (peak 0.94 Vpp after 63 to 0 with the quarter currents of that time). The change from 15 to 32 then showed the opposite hazard, a bit that turns on only as fast as its 50 ns rppd, which peaked at 1.42 Vpp. Pull-downs on the coarse switch nodes close it in a few ns (peak 1.06 Vpp, stress 1.476 V)
+     - Project rows retune_stress (coarse 63 to 0) and retune_stress_up (coarse 15 to 32) at ff_hot (bench retune)

@@ -16,7 +16,7 @@ xfine OUTP OUTN F62 F61 F60 F59 F58 F57 F56 F55 F54 F53 F52 F51 F50 F49 F48 F47 
 
 * TAIL AND BIAS
 xdac TAIL NB D3 D2 D1 D0 VDD VSS tail_dac
-xbias IREF EN C5 C4 NB VG IBD VDD VSS bias
+xbias IREF EN C5 C4 C3 NB VG IBD VDD VSS bias
 
 * AMPLITUDE DETECTION
 xpeak OUTP OUTN VTH IBD PK REF VDD VSS peak_det

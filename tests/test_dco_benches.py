@@ -149,23 +149,36 @@ def test_step_with_no_code_change_fails():
         step.measure(table)
 
 
-def retune_table(done_at=600e-9, bands=(720e-9, 820e-9), swings=(0.9, 0.95, 1.0), stop=920e-9):
+def retune_table(done_at=450e-9, band=560e-9, swings=(0.9, 1.0), stop=680e-9, kick=0.0):
     time = uneven_time(stop)
-    vpp = np.select([time < bands[0], time < bands[1]], swings[:2], swings[2])
+    after = time - band
+    vpp = np.where(time < band, swings[0], swings[1] + kick * np.exp(-np.clip(after, 0, None) / 5e-9))
     return {"time": time, "v(outp)": VDD + 0.25 * vpp * np.sin(2 * np.pi * 2.4e9 * time),
             "v(outn)": VDD - 0.25 * vpp * np.sin(2 * np.pi * 2.4e9 * time),
-            "v(done)": logic(time, done_at), "v(en)": logic(time, 50e-9),
-            "v(c5)": VDD - logic(time, bands[0]), "v(c4)": VDD - logic(time, bands[1])}
+            "v(done)": logic(time, done_at), "v(en)": logic(time, 10e-9), "v(band)": logic(time, band)}
 
 
-def test_retune_swings_per_band():
+def test_retune_swings_before_and_after_the_change():
     figures = retune.measure(retune_table())
-    assert figures == pytest.approx({"swing_48_vpp": 0.9, "swing_16_vpp": 0.95, "swing_0_vpp": 1.0}, rel=1e-3)
+    assert figures["swing_from_vpp"] == pytest.approx(0.9, rel=1e-3)
+    assert figures["swing_to_vpp"] == pytest.approx(1.0, rel=1e-3)
+    assert figures["swing_peak_vpp"] == pytest.approx(1.0, rel=2e-3)
+
+
+def test_retune_peak_after_the_change_is_caught():
+    figures = retune.measure(retune_table(kick=0.5))
+    assert figures["swing_peak_vpp"] == pytest.approx(1.5, rel=2e-2)
+    assert figures["swing_to_vpp"] == pytest.approx(1.0, rel=1e-2)
+
+
+def test_retune_peak_before_the_change_is_not_counted():
+    figures = retune.measure(retune_table(swings=(1.2, 0.9)))
+    assert figures["swing_peak_vpp"] == pytest.approx(0.9, rel=2e-3)
 
 
 def test_retune_band_change_before_the_search_ends_fails():
     with pytest.raises(MeasureError):
-        retune.measure(retune_table(done_at=750e-9))
+        retune.measure(retune_table(done_at=600e-9))
 
 
 @pytest.mark.parametrize("script", ["search", "startup", "coverage", "pushing", "step", "retune"])

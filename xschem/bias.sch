@@ -8,6 +8,7 @@ C {iopin.sym} 0 -320 0 1 {name=p1 lab=IREF}
 C {ipin.sym} 0 -280 0 0 {name=p2 lab=EN}
 C {ipin.sym} 0 -240 0 0 {name=p3 lab=C5}
 C {ipin.sym} 0 -200 0 0 {name=p4 lab=C4}
+C {ipin.sym} 0 -180 0 0 {name=p10 lab=C3}
 C {opin.sym} 0 -160 0 1 {name=p5 lab=NB}
 C {opin.sym} 0 -120 0 1 {name=p6 lab=VG}
 C {opin.sym} 0 -80 0 1 {name=p7 lab=IBD}
@@ -36,64 +37,64 @@ C {lab_pin.sym} 380 -300 0 0 {name=l10 lab=PB}
 C {lab_pin.sym} 420 -270 0 1 {name=l11 lab=PB}
 C {lab_pin.sym} 420 -300 0 1 {name=l12 lab=VDD}
 T {8 fingers of 2.5 uA, the unit of every PMOS leg} 340 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M4 l=0.5u w=12u ng=6 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M4 l=0.5u w=108u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 820 -270 0 1 {name=l15 lab=NBD}
 C {lab_pin.sym} 820 -300 0 1 {name=l16 lab=VDD}
-T {15 uA, 0.75 of the C5 C4 = 10 current} 740 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M5 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {135 uA, top quarter, lands below code 15 at coarse 15 slow and cold} 740 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M5 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 980 -300 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 1020 -270 0 1 {name=l19 lab=Y4}
 C {lab_pin.sym} 1020 -300 0 1 {name=l20 lab=VDD}
-T {2.5 uA step for C4} 940 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M6 l=0.5u w=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {20 uA step for C4} 940 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M6 l=0.5u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=l22 lab=PB}
 C {lab_pin.sym} 1220 -270 0 1 {name=l23 lab=Y5}
 C {lab_pin.sym} 1220 -300 0 1 {name=l24 lab=VDD}
-T {5 uA step for C5} 1140 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M7 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {37.5 uA step for C5} 1140 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M7 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l25 lab=Y4}
 C {lab_pin.sym} 980 0 0 0 {name=l26 lab=C4}
 C {lab_pin.sym} 1020 30 0 1 {name=l27 lab=NBD}
 C {lab_pin.sym} 1020 0 0 1 {name=l28 lab=VSS}
-T {2u so it still conducts 5 uA at 1.08 V cold} 940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M8 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {24u: 20 uA within 20 mV at 1.08 V cold, with its source at NBD} 940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M8 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l29 lab=Y5}
 C {lab_pin.sym} 1180 0 0 0 {name=l30 lab=C5}
 C {lab_pin.sym} 1220 30 0 1 {name=l31 lab=NBD}
 C {lab_pin.sym} 1220 0 0 1 {name=l32 lab=VSS}
-T {matched to M7} 1140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M22 l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {48u for 37.5 uA, near the density of M7} 1140 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M22 l=0.5u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1420 -330 0 1 {name=l33 lab=VDD}
 C {lab_pin.sym} 1380 -300 0 0 {name=l34 lab=PB}
 C {lab_pin.sym} 1420 -270 0 1 {name=l35 lab=Y6}
 C {lab_pin.sym} 1420 -300 0 1 {name=l36 lab=VDD}
-T {2.5 uA more for C5 C4 = 11 only} 1340 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M23 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {7.5 uA more for C5 C4 = 11 only} 1340 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M23 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 -30 0 1 {name=l37 lab=Y6}
 C {lab_pin.sym} 1380 0 0 0 {name=l38 lab=C5}
 C {lab_pin.sym} 1420 30 0 1 {name=l39 lab=Y7}
 C {lab_pin.sym} 1420 0 0 1 {name=l40 lab=VSS}
-T {matched to M7} 1340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=M24 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {32u, twice the density of M7 as it stacks with M24} 1340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=M24 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1420 220 0 1 {name=l41 lab=Y7}
 C {lab_pin.sym} 1380 250 0 0 {name=l42 lab=C4}
 C {lab_pin.sym} 1420 280 0 1 {name=l43 lab=NBD}
 C {lab_pin.sym} 1420 250 0 1 {name=l44 lab=VSS}
-T {matched to M7} 1340 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M9 l=0.5u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {matched to M23} 1340 300 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M9 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l45 lab=NBD}
 C {lab_pin.sym} 780 0 0 0 {name=l46 lab=NBD}
 C {lab_pin.sym} 820 30 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l48 lab=VSS}
-T {one DAC unit finger, the unit is 10x} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 250 0 0 {name=R1 w=0.5e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {eight DAC unit fingers, the unit is 10, so 1/gm near 400 ohm} 740 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 800 250 0 0 {name=R1 w=2.5e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 220 0 1 {name=l49 lab=NBD}
 C {lab_pin.sym} 800 280 0 1 {name=l50 lab=NB}
-T {1 kohm, so NB recovers from a code step's drain kick within a few ns} 740 300 0 0 0.2 0.2 {}
+T {about 200 ohm, so NB settles in 2 ns, ahead of the tank after a band change} 740 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M10 l=0.5u w=112u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1980 -300 0 0 {name=l52 lab=PB}
@@ -153,10 +154,10 @@ C {lab_pin.sym} 1420 680 0 1 {name=l87 lab=VSS}
 C {lab_pin.sym} 1420 650 0 1 {name=l88 lab=VSS}
 T {VG to VSS while disabled} 1340 700 0 0 0.2 0.2 {}
 T {START-UP ORDER} 2020 380 0 0 0.3 0.3 {}
-C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=R3 w=0.5e-6 l=23e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 2100 500 0 0 {name=R3 w=0.5e-6 l=92e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2100 470 0 1 {name=l89 lab=VG}
 C {lab_pin.sym} 2100 530 0 1 {name=l90 lab=GR}
-T {12 kohm with C3 lags VG like the core gates (3.3 kohm into 2.2 pF)} 2040 550 0 0 0.2 0.2 {}
+T {48 kohm with C3, 26 ns: NB waits until the core gates (7 ns) are up} 2040 550 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 2300 500 0 0 {name=C3 model=cap_cmim w=19e-6 l=19e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 2300 470 0 1 {name=l91 lab=GR}
 C {lab_pin.sym} 2300 530 0 1 {name=l92 lab=VSS}
@@ -173,9 +174,21 @@ C {lab_pin.sym} 2480 450 0 0 {name=l98 lab=PB}
 C {lab_pin.sym} 2520 480 0 1 {name=l99 lab=HOLD}
 C {lab_pin.sym} 2520 450 0 1 {name=l100 lab=VDD}
 T {one 2.5 uA finger as the sense load} 2440 500 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 650 0 0 {name=M21 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 650 0 0 {name=M21 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 620 0 1 {name=l101 lab=NB}
 C {lab_pin.sym} 2780 650 0 0 {name=l102 lab=HOLD}
 C {lab_pin.sym} 2820 680 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 2820 650 0 1 {name=l104 lab=VSS}
 T {NB stays low until the core gates are up} 2740 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M25 l=0.5u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 -330 0 1 {name=l105 lab=VDD}
+C {lab_pin.sym} 1580 -300 0 0 {name=l106 lab=PB}
+C {lab_pin.sym} 1620 -270 0 1 {name=l107 lab=Y8}
+C {lab_pin.sym} 1620 -300 0 1 {name=l108 lab=VDD}
+T {12.5 uA for C3: the weak half of every quarter} 1540 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M26 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l109 lab=Y8}
+C {lab_pin.sym} 1580 0 0 0 {name=l110 lab=C3}
+C {lab_pin.sym} 1620 30 0 1 {name=l111 lab=NBD}
+C {lab_pin.sym} 1620 0 0 1 {name=l112 lab=VSS}
+T {16u, near the density of M7} 1540 50 0 0 0.2 0.2 {}

@@ -282,3 +282,76 @@ C {lab_pin.sym} 6720 590 0 1 {name=l147 lab=VSS}
 C {lab_pin.sym} 6720 560 0 1 {name=l148 lab=VSS}
 T {1u/0.13u: drives only the rppd ends} 6780 550 0 0 0.2 0.2 {}
 T {SWITCHED CELLS: NODES BIASED TO THE COMPLEMENT OF C[k]} 1120 -640 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 700 0 0 {name=MDP5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 670 0 1 {name=l149 lab=SWP5}
+C {lab_pin.sym} 1180 700 0 0 {name=l150 lab=C5}
+C {lab_pin.sym} 1220 730 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 1220 700 0 1 {name=l152 lab=VSS}
+T {4u: empties 3 pF of node in a few ns at turn-on} 1280 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 820 0 0 {name=MDN5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 790 0 1 {name=l153 lab=SWN5}
+C {lab_pin.sym} 1180 820 0 0 {name=l154 lab=C5}
+C {lab_pin.sym} 1220 850 0 1 {name=l155 lab=VSS}
+C {lab_pin.sym} 1220 820 0 1 {name=l156 lab=VSS}
+T {matched to MDP5} 1280 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 700 0 0 {name=MDP4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 670 0 1 {name=l157 lab=SWP4}
+C {lab_pin.sym} 2280 700 0 0 {name=l158 lab=C4}
+C {lab_pin.sym} 2320 730 0 1 {name=l159 lab=VSS}
+C {lab_pin.sym} 2320 700 0 1 {name=l160 lab=VSS}
+T {2u, half of bit 5} 2380 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 820 0 0 {name=MDN4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 790 0 1 {name=l161 lab=SWN4}
+C {lab_pin.sym} 2280 820 0 0 {name=l162 lab=C4}
+C {lab_pin.sym} 2320 850 0 1 {name=l163 lab=VSS}
+C {lab_pin.sym} 2320 820 0 1 {name=l164 lab=VSS}
+T {matched to MDP4} 2380 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 700 0 0 {name=MDP3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 670 0 1 {name=l165 lab=SWP3}
+C {lab_pin.sym} 3380 700 0 0 {name=l166 lab=C3}
+C {lab_pin.sym} 3420 730 0 1 {name=l167 lab=VSS}
+C {lab_pin.sym} 3420 700 0 1 {name=l168 lab=VSS}
+T {1u, a quarter of bit 5} 3480 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 820 0 0 {name=MDN3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 790 0 1 {name=l169 lab=SWN3}
+C {lab_pin.sym} 3380 820 0 0 {name=l170 lab=C3}
+C {lab_pin.sym} 3420 850 0 1 {name=l171 lab=VSS}
+C {lab_pin.sym} 3420 820 0 1 {name=l172 lab=VSS}
+T {matched to MDP3} 3480 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 700 0 0 {name=MDP2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 670 0 1 {name=l173 lab=SWP2}
+C {lab_pin.sym} 4480 700 0 0 {name=l174 lab=C2}
+C {lab_pin.sym} 4520 730 0 1 {name=l175 lab=VSS}
+C {lab_pin.sym} 4520 700 0 1 {name=l176 lab=VSS}
+T {0.5u, the node settles by its rppd too} 4580 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 820 0 0 {name=MDN2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 790 0 1 {name=l177 lab=SWN2}
+C {lab_pin.sym} 4480 820 0 0 {name=l178 lab=C2}
+C {lab_pin.sym} 4520 850 0 1 {name=l179 lab=VSS}
+C {lab_pin.sym} 4520 820 0 1 {name=l180 lab=VSS}
+T {matched to MDP2} 4580 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 700 0 0 {name=MDP1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 670 0 1 {name=l181 lab=SWP1}
+C {lab_pin.sym} 5580 700 0 0 {name=l182 lab=C1}
+C {lab_pin.sym} 5620 730 0 1 {name=l183 lab=VSS}
+C {lab_pin.sym} 5620 700 0 1 {name=l184 lab=VSS}
+T {0.5u} 5680 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 820 0 0 {name=MDN1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 790 0 1 {name=l185 lab=SWN1}
+C {lab_pin.sym} 5580 820 0 0 {name=l186 lab=C1}
+C {lab_pin.sym} 5620 850 0 1 {name=l187 lab=VSS}
+C {lab_pin.sym} 5620 820 0 1 {name=l188 lab=VSS}
+T {matched to MDP1} 5680 810 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6700 700 0 0 {name=MDP0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6720 670 0 1 {name=l189 lab=SWP0}
+C {lab_pin.sym} 6680 700 0 0 {name=l190 lab=C0}
+C {lab_pin.sym} 6720 730 0 1 {name=l191 lab=VSS}
+C {lab_pin.sym} 6720 700 0 1 {name=l192 lab=VSS}
+T {0.5u} 6780 690 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6700 820 0 0 {name=MDN0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6720 790 0 1 {name=l193 lab=SWN0}
+C {lab_pin.sym} 6680 820 0 0 {name=l194 lab=C0}
+C {lab_pin.sym} 6720 850 0 1 {name=l195 lab=VSS}
+C {lab_pin.sym} 6720 820 0 1 {name=l196 lab=VSS}
+T {matched to MDP0} 6780 810 0 0 0.2 0.2 {}
+T {TURN-ON PULL-DOWNS: THE SWITCH CLOSES WITHOUT WAITING FOR THE RPPD} 1120 640 0 0 0.3 0.3 {}

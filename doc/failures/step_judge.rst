@@ -15,9 +15,13 @@ Attempts, each a step run at ff_hot:
    0.88% to 0.45%. Steps 8 to 9 stay at 0.95% (coarse 16) and 1.09% (coarse 0),
    and their settling at 10.5 and 11.4 ns.
 
-The step from 8 to 9 is a 20% change of swing, twice the 10% of the landing
-codes, and a slow part of about 2% remains after it. Its source is not found
-yet. Candidates with time constants in that range are the detector's follower
-gate bias (52 kohm with 0.73 pF) and the buffers' self-bias; neither sits in the
-amplitude loop directly, so the next attempt measures the tail node and the
-core gate level across the step.
+#. NB diode eight times larger (eight DAC-unit fingers at eight times the
+   leg currents) and the series resistor from 1 kohm to about 200 ohm, so NB
+   settles in about 2 ns. Coarse 0, 8 to 9: settling 11.4 ns to 5.1 ns,
+   overshoot 0.9%, judging-edge error 1.09% to 0.006%.
+
+The slow part was NB itself. The diode of one DAC-unit finger gave NB a
+source impedance of about 4 kohm into some 3.5 pF of DAC gates, so the drain
+kick of a code step decayed with a time constant near 15 ns. The bias block
+spends about 0.2 mW more for the faster NB, and the same change keeps NB ahead
+of the tank after a band change.

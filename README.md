@@ -24,7 +24,7 @@ buffers drive the divider.
    |   |   +----[fine_array]--- F[62:0]                     |   CLK, EN
    |   +-[peak_det]- PK, REF -[comparator]- ABOVE ----------+
    +-[buffer] x2 -- BUFP, BUFN (20 fF each)
-  IREF, EN, C[5:4] -[bias]- NB, VG, IBD
+  IREF, EN, C[5:3] -[bias]- NB, VG, IBD
 ```
 
 ## Results
