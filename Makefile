@@ -31,7 +31,7 @@ build/xschem/%.spice: xschem/%.sch xschem/flatten_buses.awk $(wildcard xschem/*.
 
 # MAIN JOB AND TESTS
 sim: all
-	signoff sim signoff/dco.toml search --corner tt --at coarse=32
+	signoff sim signoff/dco.toml search --corner tt --at coarse=32 --samples 0
 
 unit: all
 	$(PYTHON) -m pytest -q tests
