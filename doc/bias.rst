@@ -92,8 +92,8 @@ block is a number of these PMOS fingers.
   code 8 at the low-current end of each eighth still reaches 0.4 Vpp when slow
   and cold, while at the high-current end it stays below 0.8 Vpp when fast and
   hot. The leg switches are sized with their currents, since their source sits
-  on the diode node. The diode reaches the NB pin through about 200 ohm
-  of rppd, so NB settles in about 2 ns. A code step moves the DAC drains,
+  on the diode node. The diode reaches the NB pin through 1 kohm of rppd,
+  so NB settles in about 5 ns. A code step moves the DAC drains,
   whose gate-drain capacitance kicks NB, and a coarse eighth change moves NB
   itself. With the first diode of one finger behind 5 kohm and then 1 kohm,
   the kick took 15 to 25 ns to recover, which left the swing up to 1.1% short
@@ -175,7 +175,7 @@ are up:
   the full-scale DAC pull the tail below saturation (tail bench, ss_cold).
 - M19 (0.5u/4u) trips when that copy passes about 0.6 V, two thirds of VG, and
   pulls HOLD down against one 2.5 uA PMOS finger.
-- M21 holds NB at VSS while HOLD is high. NB then rises through about 200 ohm.
+- M21 holds NB at VSS while HOLD is high. NB then rises through 1 kohm.
 
 With the core's first 10 kohm gate resistors, NB and VG reached 1% of their
 final values 100 to 150 ns after EN, well beyond the 20 ns first aimed for. Start-up at code 8 still completes within 160 ns in

@@ -76,5 +76,5 @@ Each held for the first design and was shown by one run before it was fixed.
      - Rows fine_step and fine_range at every corner (bench fine_step); tests/test_fine_unit.py holds the resistor short
    * - The retune run moved from coarse 48 to 16 and then to 0, never in one large jump. After a direct change from 63 to 0 at ff_hot the swing rose from 0.94 to 1.11 Vpp, because NB took about 15 ns to follow C[5:4] while the tank answered in a few. Stress stayed at 1.42 V, set during the search
      - medium
-     - A larger NB diode behind about 200 ohm settles NB in about 2 ns, ahead of the tank (peak 0.94 Vpp after 63 to 0 with the quarter currents of that time). The change from 15 to 32 then showed the opposite hazard, a bit that turns on only as fast as its 50 ns rppd, which peaked at 1.42 Vpp. Pull-downs on the coarse switch nodes close it in a few ns (peak 1.06 Vpp, stress 1.476 V)
+     - A larger NB diode settles NB in about 2 to 5 ns, ahead of the tank (peak 0.94 Vpp after 63 to 0 with the quarter currents of that time). The change from 15 to 32 then showed the opposite hazard, a bit that turns on only as fast as its 50 ns rppd, which peaked at 1.42 Vpp. Pull-downs on the coarse switch nodes close it in a few ns (peak 1.06 Vpp, stress 1.476 V)
      - Project rows retune_stress (coarse 63 to 0) and retune_stress_up (coarse 15 to 32) at ff_hot (bench retune)

@@ -91,10 +91,10 @@ C {lab_pin.sym} 780 0 0 0 {name=l46 lab=NBD}
 C {lab_pin.sym} 820 30 0 1 {name=l47 lab=VSS}
 C {lab_pin.sym} 820 0 0 1 {name=l48 lab=VSS}
 T {eight DAC unit fingers, the unit is 10, so 1/gm near 400 ohm} 740 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 800 250 0 0 {name=R1 w=2.5e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 250 0 0 {name=R1 w=0.5e-6 l=1.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 800 220 0 1 {name=l49 lab=NBD}
 C {lab_pin.sym} 800 280 0 1 {name=l50 lab=NB}
-T {about 200 ohm, so NB settles in 2 ns, ahead of the tank after a band change} 740 300 0 0 0.2 0.2 {}
+T {1 kohm: NB settles in about 5 ns, and the envelope overshoot after a code step stays low} 740 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M10 l=0.5u w=112u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1980 -300 0 0 {name=l52 lab=PB}

@@ -12,3 +12,7 @@ rested on the short time the swing spent above 1 Vpp.
 The NB diode is now eight DAC-unit fingers at eight times the leg currents,
 behind about 200 ohm, so NB settles in about 2 ns. The same run then peaks
 at 0.94 Vpp after the change.
+
+The series resistor later went back to 1 kohm to damp the envelope after a
+code step (see the note on the swing at the judging edge), so NB now settles
+in about 5 ns, still ahead of the bank and the tank after a band change.

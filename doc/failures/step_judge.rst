@@ -25,3 +25,11 @@ source impedance of about 4 kohm into some 3.5 pF of DAC gates, so the drain
 kick of a code step decayed with a time constant near 15 ns. The bias block
 spends about 0.2 mW more for the faster NB, and the same change keeps NB ahead
 of the tank after a band change.
+
+With the later quarter currents, the step from 11 to 12 at coarse 0 (ff_hot)
+overshot by 5.6% of the step against 5%, since the stiff NB passed the sharp
+current step straight to the tank. The series resistor went back up to
+1 kohm, which keeps NB settling in about 5 ns with the large diode. The same
+step then overshoots 3.2% and settles in 5.2 ns, and the judging-edge error
+stays at 0.02% (step bench, ff_hot). About 500 ohm gave 4.98%, too close to
+the limit.

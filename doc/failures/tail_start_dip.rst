@@ -9,6 +9,7 @@ grew. It now rises in about 2 ns, so the full-scale current meets a pair whose
 gates stand at two thirds of VG, and the tail sinks until the pair carries it.
 
 The VG copy that times the release now lags by about 26 ns (R3 from 12 kohm
-to 48 kohm), against 7 ns for the core gates. The margin is then 113 mV. A
-series resistor of 1 kohm on NB gave 131 mV, but it slows NB to about 5 ns
-and was not taken, because NB must stay ahead of the tank after a band change.
+to 48 kohm), against 7 ns for the core gates. The margin was then 113 mV, and
+106 mV once the C3 leg added current at coarse 63. The NB series resistor,
+later raised from about 200 ohm to 1 kohm for the code-step overshoot, slows
+the rise after the release as well.
