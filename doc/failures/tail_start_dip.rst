@@ -12,4 +12,5 @@ The VG copy that times the release now lags by about 26 ns (R3 from 12 kohm
 to 48 kohm), against 7 ns for the core gates. The margin was then 113 mV, and
 106 mV once the C3 leg added current at coarse 63. The NB series resistor,
 later raised from about 200 ohm to 1 kohm for the code-step overshoot, slows
-the rise after the release as well.
+the rise after the release as well, and the tail bench at ss_cold then gives
+125 mV.
