@@ -96,7 +96,8 @@ percent. With 1 kohm the retune run took about 20 CPU-minutes.
 
 The search takes 11.0 CPU-minutes on one thread, against the 8 minutes aimed
 for. The design note "Whole-DCO transients too slow" gives the cause. The
-whole `make test` takes about 50 minutes on eight cores.
+whole `make test` took 58 minutes on eight cores in the run above, against the
+30 minutes that CI aims at.
 
 ## Running it
 
