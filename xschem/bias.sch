@@ -179,7 +179,7 @@ C {lab_pin.sym} 2820 620 0 1 {name=l101 lab=NB}
 C {lab_pin.sym} 2780 650 0 0 {name=l102 lab=HOLD}
 C {lab_pin.sym} 2820 680 0 1 {name=l103 lab=VSS}
 C {lab_pin.sym} 2820 650 0 1 {name=l104 lab=VSS}
-T {NB stays low until the core gates are up} 2740 700 0 0 0.2 0.2 {}
+T {4u: holds NB low against the eight-finger diode until the core gates are up} 2740 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1600 -300 0 0 {name=M25 l=0.5u w=10u ng=5 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 -330 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 1580 -300 0 0 {name=l106 lab=PB}
