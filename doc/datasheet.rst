@@ -305,7 +305,8 @@ blocks may move them:
   nanoseconds after NB is released.
 - Stress through a band change from coarse 15 to 32 at ff_hot without a new
   search, 1.473 V against 1.5 V.
-- Start swing at the last code of an eighth at ss_cold, 0.42 Vpp against the
+- Start swing at the last code of an eighth at ss_cold, 0.42 Vpp (startup
+  bench at coarse 39, 47, 55 and 63, schematic of commit 2652888) against the
   0.4 Vpp mark that the startup row times.
 
 Benches
