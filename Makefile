@@ -7,10 +7,10 @@ CELLS := core tail_dac bias coarse_bank fine_array peak_det comparator buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists rtl stress sim test unit signoff clean
+.PHONY: all netlists layouts pictures rtl stress sim test unit signoff clean
 .DELETE_ON_ERROR:
 
-all: netlists rtl stress
+all: netlists layouts rtl stress
 
 netlists: $(NETLISTS)
 
@@ -28,6 +28,27 @@ build/xschem/%.spice: xschem/%.sch xschem/flatten_buses.awk $(wildcard xschem/*.
 	$(XSCHEM) -o $(CURDIR)/build/xschem/raw $<
 	@tail -n 1 build/xschem/raw/$*.spice | grep -qx '.end' || { echo "xschem left $@ unfinished"; exit 1; }
 	awk -f xschem/flatten_buses.awk build/xschem/raw/$*.spice > $@
+
+# LAYOUTS
+# Each drawn block is one Magic script, run in build/layout, which writes BLOCK.gds
+# there. extblock.py then adds the rppd markers that Magic leaves out.
+LAYOUTS := $(wildcard layout/*.tcl)
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+
+layouts: $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl layout/extblock.py
+	@mkdir -p build/layout
+	cd build/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1 || { tail -n 20 $*.magic.log; exit 1; }
+	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# Pictures of the layouts for the datasheet, committed
+pictures: $(LAYOUTS:layout/%.tcl=doc/%_layout.png)
+
+doc/%_layout.png: build/layout/%.gds layout/png.py
+	$(PYTHON_EXE) layout/png.py $< $@
 
 # MAIN JOB AND TESTS
 sim: all

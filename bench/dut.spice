@@ -1,6 +1,7 @@
 * WHOLE DCO WITH ITS BENCH SOURCES
 * Each bench adds the coarse code, the EN and D drive and the analysis.
 .include ../spice/dco.spice
+.include cells.spice
 .include fine_code.spice
 
 .param vth=0.745 iref=20u dvdd=0 ten=0
