@@ -5,6 +5,8 @@ PYTHON ?= python3
 
 CELLS := core tail_dac bias coarse_bank fine_array peak_det comparator buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(wildcard layout/*.tcl)
+MERGED := $(LAYOUTS:layout/%.tcl=build/merged/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlists layouts pictures rtl stress sim test unit signoff clean
@@ -17,8 +19,10 @@ netlists: $(NETLISTS)
 # STRESS PROBES OF THE WHOLE-DCO BENCHES
 stress: build/bench/stress.spice
 
-build/bench/stress.spice: bench/stress_probes.py bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS)
-	$(PYTHON) bench/stress_probes.py $@ bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS)
+# A drawn block's probes name the nets and devices of its merged extracted netlist,
+# which is the one that signoff/dco.toml simulates.
+build/bench/stress.spice: bench/stress_probes.py bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS) $(MERGED)
+	$(PYTHON) bench/stress_probes.py $@ bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS) $(MERGED)
 
 # XSCHEM NETLISTS
 # xschem writes bus ports comma-separated and bus nets with brackets, so both are
@@ -32,17 +36,25 @@ build/xschem/%.spice: xschem/%.sch xschem/flatten_buses.awk $(wildcard xschem/*.
 # LAYOUTS
 # Each drawn block is one Magic script, run in build/layout, which writes BLOCK.gds
 # there. extblock.py then adds the rppd markers that Magic leaves out.
-LAYOUTS := $(wildcard layout/*.tcl)
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layouts: $(LAYOUTS:layout/%.tcl=build/layout/%.gds)
+layouts: $(LAYOUTS:layout/%.tcl=build/layout/%.gds) $(MERGED)
 
 build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout
 	cd build/layout && $(MAGIC) $(CURDIR)/$< < /dev/null > $*.magic.log 2>&1 || { tail -n 20 $*.magic.log; exit 1; }
 	@test -s $@ || { echo "$< wrote no $@"; exit 1; }
 	$(PYTHON_EXE) layout/extblock.py $@
+
+# Magic's netlist has one device a gate finger. merge.py joins the fingers of
+# each device again, which the block's configuration names as its extracted netlist.
+build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
+	signoff extract signoff/$*.toml $*
+	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
+
+build/merged/%.spice: build/extracted/%.spice layout/merge.py
+	$(PYTHON) layout/merge.py $< $@
 
 # Pictures of the layouts for the datasheet, committed
 pictures: $(LAYOUTS:layout/%.tcl=doc/%_layout.png)

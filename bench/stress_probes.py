@@ -82,7 +82,9 @@ def main(out, harness, *paths):
     lines = [".control", "let stress = 0", 'echo "device largest_v" > stress_devices.txt']
     for index, (name, (drain, gate, source, bulk)) in enumerate(found):
         pairs = [(gate, source), (gate, drain), (gate, bulk), (drain, source)]
-        terms = [f"vecmax(abs({voltage(a)}-{voltage(b)}))" for a, b in pairs if not (a in GROUND and b in GROUND)]
+        terms = [f"vecmax(abs({voltage(a)}-{voltage(b)}))" for a, b in pairs if a != b and not (a in GROUND and b in GROUND)]
+        if not terms:
+            continue  # a dummy with every terminal on one net
         lines.append(f"* {name}")
         lines.append(f"let s{index} = {terms[0]}")
         for term in terms[1:]:

@@ -2,19 +2,21 @@ import numpy as np
 
 from waveform import MeasureError, crossings, post, swing_pp, window
 
-DECISIONS = 10  # swing levels in the staircase of bench/trip.sp
+SEARCH_FROM = 100e-9  # the first judging edge of the successive approximation
+DECISIONS = 7  # judged edges from there on, the last one on a level within 1 mV of the threshold
 SPAN = 5e-9  # swing taken over the last cycles before each judging edge
 SETTLE = 5e-9  # ABOVE read this long after the judging edge
+RESOLUTION = 0.004  # Vpp, widest bracket accepted around the threshold
 
 
 def decisions(table):
-    """Swing before each falling clock edge and the ABOVE level after it."""
+    """Swing before each judged falling clock edge and the ABOVE level after it."""
     time = table["time"]
     if np.any(np.diff(time) <= 0):
         raise MeasureError("time does not increase")
     vdd = float(np.median(table["v(vdd)"]))
     edges = crossings(time, table["v(clk)"], 0.5 * vdd, "fall")
-    edges = edges[(edges > SPAN) & (edges + SETTLE <= time[-1])]
+    edges = edges[(edges > SEARCH_FROM) & (edges + SETTLE <= time[-1])]
     if len(edges) != DECISIONS:
         raise MeasureError(f"{len(edges)} judged clock edges, not {DECISIONS}: the run is cut short or the clock is wrong")
 
@@ -32,16 +34,16 @@ def decisions(table):
 
 def measure(table):
     swings, above = decisions(table)
-    if np.any(np.diff(swings) <= 0):
-        raise MeasureError("the swing does not rise from one judged edge to the next")
+    if above.all():
+        raise MeasureError(f"ABOVE was high at every level, down to {swings.min():.4f} Vpp")
     if not above.any():
-        raise MeasureError(f"ABOVE never went high, up to {swings[-1]:.4f} Vpp")
-    first = int(np.argmax(above))
-    if first == 0:
-        raise MeasureError(f"ABOVE was already high at {swings[0]:.4f} Vpp, the lowest swing")
+        raise MeasureError(f"ABOVE never went high, up to {swings.max():.4f} Vpp")
 
-    # The threshold lies between the last swing judged below and the first judged above.
-    return {"trip_vpp": 0.5 * (swings[first - 1] + swings[first])}
+    # The threshold lies between the highest swing judged below and the lowest judged above.
+    below, over = swings[~above].max(), swings[above].min()
+    if abs(over - below) > RESOLUTION:
+        raise MeasureError(f"the threshold is bracketed by {below:.4f} and {over:.4f} Vpp, wider than {RESOLUTION * 1e3:.0f} mV")
+    return {"trip_vpp": 0.5 * (below + over), "bracket_mv": (over - below) * 1e3}
 
 
 if __name__ == "__main__":

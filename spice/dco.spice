@@ -20,11 +20,11 @@ xbias IREF EN C5 C4 C3 NB VG IBD VDD VSS bias
 
 * AMPLITUDE DETECTION
 xpeak OUTP OUTN VTH IBD PK REF VDD VSS peak_det
-xcmp PK REF CLK ABOVE VDD VSS comparator
+xcmp PK REF CLK EN ABOVE VDD VSS comparator
 
 * OUTPUT BUFFERS
-xbufp OUTP BUFP VDD VSS buffer
-xbufn OUTN BUFN VDD VSS buffer
+xbufp OUTP BUFP EN VDD VSS buffer
+xbufn OUTN BUFN EN VDD VSS buffer
 
 * WIRE LOADS (estimates until the drawn blocks replace them)
 * tank: bank and coil feed lines, about 300 um a side

@@ -10,24 +10,38 @@ from conftest import ROOT, uneven_time, write_table
 from waveform import MeasureError
 
 VDD = 1.2
-LEVELS = [0.75, 0.805, 0.82, 0.83, 0.84, 0.85, 0.86, 0.87, 0.895, 0.95]
-FIRST_FALL, PERIOD = 10e-9, 40e-9
+FIRST, STEP = 0.84, 0.032  # the bench's first level and first step
+FALLS = 25e-9 + 40e-9 * np.arange(9)  # falling clock edges; the last seven are judged
+CAPTURE = 5e-9  # the bench takes ABOVE this long after each judged edge
 
 
-def trip_table(threshold=0.853, levels=LEVELS, inverted=False, above_level=VDD, stop=376e-9):
-    """The bench's run as it should look: the swing steps at each rising clock edge and ABOVE
-    takes the decision 1 ns after each falling edge."""
+def levels(threshold, inverted=False):
+    """Swing judged at each falling edge as the bench's successive approximation sets it."""
+    level, judged = FIRST, [FIRST, FIRST]
+    for bit in range(7):
+        judged.append(level)
+        high = (level >= threshold) != inverted
+        if bit < 6:
+            level += STEP / 2**bit * (-1 if high else 1)
+    return np.array(judged)
+
+
+def trip_table(threshold=0.8537, inverted=False, above_level=VDD, stop=356e-9, flip=None):
+    """The bench's run as it should look: the swing changes 5 ns after each judged edge and ABOVE
+    takes the decision 1 ns after each falling edge. flip inverts the decision of one edge."""
+    judged = levels(threshold, inverted)
     time = uneven_time(stop)
-    phase = (time - FIRST_FALL) % PERIOD
-    clk = np.where((time >= FIRST_FALL) & (phase < PERIOD / 2), 0.0, VDD)
+    clk = np.where(((time - 5e-9) % 40e-9 < 20e-9) & (time >= 5e-9), VDD, 0.0)
 
-    rises = np.maximum(0, np.floor((time - FIRST_FALL - PERIOD / 2) / PERIOD) + 1).astype(int)
-    vpp = np.array(levels)[np.minimum(rises, len(levels) - 1)]
+    changes = FALLS + CAPTURE
+    index = np.clip(np.searchsorted(changes, time) , 0, len(judged) - 1)
+    vpp = judged[index]
     carrier = 0.25 * vpp * np.sin(2 * np.pi * 2.41e9 * time)
 
-    decided = np.floor((time - FIRST_FALL - 1e-9) / PERIOD).astype(int)
-    judged = np.array(levels)[np.clip(decided, 0, len(levels) - 1)]
-    high = (judged >= threshold) != inverted
+    decided = np.searchsorted(FALLS + 1e-9, time) - 1
+    high = (judged[np.clip(decided, 0, len(judged) - 1)] >= threshold) != inverted
+    if flip is not None:
+        high = np.where(decided == flip, ~high, high)
     above = np.where((decided >= 0) & high, above_level, 0.0)
     return {"time": time, "v(outp)": VDD + carrier, "v(outn)": VDD - carrier,
             "v(clk)": clk, "v(above)": above, "v(vdd)": np.full_like(time, VDD)}
@@ -46,28 +60,30 @@ def run_post(tmp_path, source=None):
 
 
 # KNOWN ANSWERS
-def test_trip_lies_between_the_last_low_and_the_first_high_swing():
-    assert trip.measure(trip_table(0.853))["trip_vpp"] == pytest.approx(0.855, rel=1e-3)
-    assert trip.measure(trip_table(0.81))["trip_vpp"] == pytest.approx(0.8125, rel=1e-3)
+@pytest.mark.parametrize("threshold", [0.8537, 0.8121, 0.8702])
+def test_trip_is_bracketed_within_a_millivolt(threshold):
+    figures = trip.measure(trip_table(threshold))
+    assert figures["trip_vpp"] == pytest.approx(threshold, abs=1e-3)
+    assert 0 < figures["bracket_mv"] <= 1.1
 
 
 def test_trip_reads_the_differential_swing_not_one_side():
-    table = trip_table(0.853)
+    table = trip_table(0.8537)
     table["v(outn)"] = np.full_like(table["time"], VDD)
-    assert trip.measure(table)["trip_vpp"] == pytest.approx(0.5 * 0.855, rel=1e-3)
+    assert trip.measure(table)["trip_vpp"] == pytest.approx(0.5 * 0.8537, abs=1e-3)
 
 
 def test_post_script_prints_the_figure(tmp_path):
-    write_table(tmp_path / "trip.txt", trip_table(0.853))
+    write_table(tmp_path / "trip.txt", trip_table(0.8537))
     run = run_post(tmp_path)
     assert run.returncode == 0, run.stderr
-    assert float(run.stdout.split("trip_vpp =")[1]) == pytest.approx(0.855, rel=1e-3)
+    assert float(run.stdout.split("trip_vpp =")[1].split()[0]) == pytest.approx(0.8537, abs=1e-3)
 
 
 # WRONG POLARITY OR NO DECISION
-def test_inverted_above_is_high_at_the_lowest_swing_and_fails():
-    with pytest.raises(MeasureError, match="already high"):
-        trip.measure(trip_table(0.853, inverted=True))
+def test_inverted_above_fails():
+    with pytest.raises(MeasureError, match="bracketed|every level|never"):
+        trip.measure(trip_table(0.8537, inverted=True))
 
 
 def test_above_that_never_rises_fails():
@@ -75,14 +91,20 @@ def test_above_that_never_rises_fails():
         trip.measure(trip_table(1.0))
 
 
+def test_above_that_never_falls_fails():
+    with pytest.raises(MeasureError, match="high at every level"):
+        trip.measure(trip_table(0.5))
+
+
 def test_undecided_above_fails():
     with pytest.raises(MeasureError, match="undecided"):
-        trip.measure(trip_table(0.853, above_level=0.5 * VDD))
+        trip.measure(trip_table(0.8537, above_level=0.5 * VDD))
 
 
-def test_falling_swing_fails():
-    with pytest.raises(MeasureError, match="does not rise"):
-        trip.measure(trip_table(0.853, levels=LEVELS[::-1]))
+def test_decision_far_from_the_threshold_fails():
+    # the second judged edge sits 32 mV above the threshold; a low decision there leaves no bracket
+    with pytest.raises(MeasureError, match="bracketed"):
+        trip.measure(trip_table(0.8537, flip=3))
 
 
 # MISSING, GARBLED AND TRUNCATED INPUT

@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} 0 -120 0 0 {name=p1 lab=IN}
 C {opin.sym} 0 -80 0 1 {name=p2 lab=OUT}
+C {ipin.sym} 0 -60 0 0 {name=p5 lab=EN}
 C {iopin.sym} 0 -40 0 1 {name=p3 lab=VDD}
 C {iopin.sym} 0 0 0 1 {name=p4 lab=VSS}
 T {INPUT COUPLING} 120 -260 0 0 0.3 0.3 {}
@@ -17,7 +18,7 @@ T {SELF-BIASED INVERTER} 120 0 0 0 0.3 0.3 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 200 100 0 0 {name=M1 l=0.13u w=8u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 70 0 1 {name=l3 lab=Y}
 C {lab_pin.sym} 180 100 0 0 {name=l4 lab=X}
-C {lab_pin.sym} 220 130 0 1 {name=l5 lab=VSS}
+C {lab_pin.sym} 220 130 0 1 {name=l5 lab=FOOT}
 C {lab_pin.sym} 220 100 0 1 {name=l6 lab=VSS}
 T {gain at 2.9 GHz when slow and cold} 140 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 760 100 0 0 {name=M2 l=0.13u w=16u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -43,3 +44,16 @@ C {lab_pin.sym} 740 360 0 0 {name=l18 lab=Y}
 C {lab_pin.sym} 780 390 0 1 {name=l19 lab=OUT}
 C {lab_pin.sym} 780 360 0 1 {name=l20 lab=VDD}
 T {twice M3} 700 410 0 0 0.2 0.2 {}
+T {DISABLE} 120 520 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 620 0 0 {name=M5 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 590 0 1 {name=l21 lab=FOOT}
+C {lab_pin.sym} 180 620 0 0 {name=l22 lab=EN}
+C {lab_pin.sym} 220 650 0 1 {name=l23 lab=VSS}
+C {lab_pin.sym} 220 620 0 1 {name=l24 lab=VSS}
+T {footer, twice M1 so the self-biased trip point moves little} 140 670 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 620 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 780 590 0 1 {name=l25 lab=VDD}
+C {lab_pin.sym} 740 620 0 0 {name=l26 lab=EN}
+C {lab_pin.sym} 780 650 0 1 {name=l27 lab=X}
+C {lab_pin.sym} 780 620 0 1 {name=l28 lab=VDD}
+T {parks X at VDD while EN is low, so Y follows and OUT rests low; small, as it loads the input} 700 670 0 0 0.2 0.2 {}

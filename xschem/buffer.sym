@@ -8,20 +8,23 @@ V {}
 S {}
 E {}
 L 4 -80 -50 80 -50 {}
-L 4 80 -50 80 50 {}
-L 4 80 50 -80 50 {}
-L 4 -80 50 -80 -50 {}
+L 4 80 -50 80 70 {}
+L 4 80 70 -80 70 {}
+L 4 -80 70 -80 -50 {}
 B 5 -102.5 -32.5 -97.5 -27.5 {name=IN dir=in}
 L 4 -100 -30 -80 -30 {}
 T {IN} -75 -34 0 0 0.2 0.2 {}
 B 5 -102.5 -12.5 -97.5 -7.5 {name=OUT dir=out}
 L 4 -100 -10 -80 -10 {}
 T {OUT} -75 -14 0 0 0.2 0.2 {}
-B 5 -102.5 7.5 -97.5 12.5 {name=VDD dir=inout}
+B 5 -102.5 7.5 -97.5 12.5 {name=EN dir=in}
 L 4 -100 10 -80 10 {}
-T {VDD} -75 6 0 0 0.2 0.2 {}
-B 5 -102.5 27.5 -97.5 32.5 {name=VSS dir=inout}
+T {EN} -75 6 0 0 0.2 0.2 {}
+B 5 -102.5 27.5 -97.5 32.5 {name=VDD dir=inout}
 L 4 -100 30 -80 30 {}
-T {VSS} -75 26 0 0 0.2 0.2 {}
+T {VDD} -75 26 0 0 0.2 0.2 {}
+B 5 -102.5 47.5 -97.5 52.5 {name=VSS dir=inout}
+L 4 -100 50 -80 50 {}
+T {VSS} -75 46 0 0 0.2 0.2 {}
 T {@symname} -30 -70 0 0 0.3 0.3 {}
-T {@name} -30 55 0 0 0.2 0.2 {}
+T {@name} -30 75 0 0 0.2 0.2 {}

@@ -7,6 +7,7 @@ E {}
 C {ipin.sym} 0 -200 0 0 {name=p1 lab=INP}
 C {ipin.sym} 0 -160 0 0 {name=p2 lab=INN}
 C {ipin.sym} 0 -120 0 0 {name=p3 lab=CLK}
+C {ipin.sym} 0 -100 0 0 {name=p7 lab=EN}
 C {opin.sym} 0 -80 0 1 {name=p4 lab=ABOVE}
 C {iopin.sym} 0 -40 0 1 {name=p5 lab=VDD}
 C {iopin.sym} 0 0 0 1 {name=p6 lab=VSS}
@@ -24,13 +25,13 @@ C {sg13g2_pr/rppd.sym} 200 20 0 0 {name=RT w=1e-6 l=70e-6 model=rppd body=VSS sp
 C {lab_pin.sym} 200 -10 0 1 {name=l5 lab=VDD}
 C {lab_pin.sym} 200 50 0 1 {name=l6 lab=TP}
 T {18 kohm: about 18 uA at typical} 140 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 760 20 0 0 {name=MA l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 760 20 0 0 {name=MA l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 780 -10 0 1 {name=l7 lab=TP}
 C {lab_pin.sym} 740 20 0 0 {name=l8 lab=GA}
 C {lab_pin.sym} 780 50 0 1 {name=l9 lab=AN}
 C {lab_pin.sym} 780 20 0 1 {name=l10 lab=VDD}
-T {0.55 mV sigma pair, and it keeps the latch kickback off PK} 700 70 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1320 20 0 0 {name=MB l=1u w=32u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {0.42 mV sigma pair, and it keeps the latch kickback off PK} 700 70 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1320 20 0 0 {name=MB l=1u w=64u ng=16 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1340 -10 0 1 {name=l11 lab=TP}
 C {lab_pin.sym} 1300 20 0 0 {name=l12 lab=GB}
 C {lab_pin.sym} 1340 50 0 1 {name=l13 lab=AP}
@@ -38,11 +39,11 @@ C {lab_pin.sym} 1340 20 0 1 {name=l14 lab=VDD}
 T {matched to MA} 1260 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1880 20 0 0 {name=RLA w=1e-6 l=164e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1880 -10 0 1 {name=l15 lab=AN}
-C {lab_pin.sym} 1880 50 0 1 {name=l16 lab=VSS}
+C {lab_pin.sym} 1880 50 0 1 {name=l16 lab=LB}
 T {42 kohm, with RUA a gain of 5.4} 1820 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 2440 20 0 0 {name=RLB w=1e-6 l=164e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2440 -10 0 1 {name=l17 lab=AP}
-C {lab_pin.sym} 2440 50 0 1 {name=l18 lab=VSS}
+C {lab_pin.sym} 2440 50 0 1 {name=l18 lab=LB}
 T {matched to RLA} 2380 70 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 3000 20 0 0 {name=RUA w=0.5e-6 l=410e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 3000 -10 0 1 {name=l19 lab=VDD}
@@ -146,3 +147,10 @@ C {lab_pin.sym} 2980 800 0 0 {name=l80 lab=ABOVE}
 C {lab_pin.sym} 3020 830 0 1 {name=l81 lab=VSS}
 C {lab_pin.sym} 3020 800 0 1 {name=l82 lab=VSS}
 T {minimum keeper} 2940 850 0 0 0.2 0.2 {}
+T {DISABLE} 120 1400 0 0 0.3 0.3 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1500 0 0 {name=M15 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 220 1470 0 1 {name=l90 lab=LB}
+C {lab_pin.sym} 180 1500 0 0 {name=l91 lab=EN}
+C {lab_pin.sym} 220 1530 0 1 {name=l92 lab=VSS}
+C {lab_pin.sym} 220 1500 0 1 {name=l93 lab=VSS}
+T {footer of both preamplifier loads: with EN low no path to VSS is left, and AN and AP float up and hold the latch inputs off; 3 mV drop at typical} 140 1550 0 0 0.2 0.2 {}

@@ -13,11 +13,11 @@ C {opin.sym} 0 -80 0 1 {name=p6 lab=REF}
 C {iopin.sym} 0 -40 0 1 {name=p7 lab=VDD}
 C {iopin.sym} 0 0 0 1 {name=p8 lab=VSS}
 T {GATE COUPLING AND BIAS} 120 -420 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -320 0 0 {name=CP model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -320 0 0 {name=CP model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -350 0 1 {name=l1 lab=GP}
 C {lab_pin.sym} 200 -290 0 1 {name=l2 lab=OUTP}
-T {0.73 pF: coupling 0.95 or more at every corner, bottom plate on the tank} 140 -270 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 760 -320 0 0 {name=CN model=cap_cmim w=22e-6 l=22e-6 m=1 spiceprefix=X}
+T {2.4 pF: coupling 0.97 into the wide follower, so a MIM corner moves the trip by 0.3% at most; bottom plate on the tank} 140 -270 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 760 -320 0 0 {name=CN model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 760 -350 0 1 {name=l3 lab=GN}
 C {lab_pin.sym} 760 -290 0 1 {name=l4 lab=OUTN}
 T {matched to CP} 700 -270 0 0 0.2 0.2 {}
@@ -51,19 +51,19 @@ C {lab_pin.sym} 2440 -90 0 1 {name=l17 lab=B3}
 C {lab_pin.sym} 2440 -30 0 1 {name=l18 lab=VSS}
 T {unit, so VB is 0.8 VTH} 2380 -10 0 0 0.2 0.2 {}
 T {FOLLOWERS AND REPLICA} 120 100 0 0 0.3 0.3 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MP l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=MP l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 220 170 0 1 {name=l19 lab=VDD}
 C {lab_pin.sym} 180 200 0 0 {name=l20 lab=GP}
 C {lab_pin.sym} 220 230 0 1 {name=l21 lab=PK}
 C {lab_pin.sym} 220 200 0 1 {name=l22 lab=VSS}
-T {weak inversion at the peak, 25 fF on the tank} 140 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=MN l=1u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {32 um2 for 0.63 mV sigma at PK with MR, 70 fF on the tank} 140 250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 760 200 0 0 {name=MN l=1u w=32u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 170 0 1 {name=l23 lab=VDD}
 C {lab_pin.sym} 740 200 0 0 {name=l24 lab=GN}
 C {lab_pin.sym} 780 230 0 1 {name=l25 lab=PK}
 C {lab_pin.sym} 780 200 0 1 {name=l26 lab=VSS}
 T {matched to MP} 700 250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1320 200 0 0 {name=MR l=1u w=24u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1320 200 0 0 {name=MR l=1u w=96u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1340 170 0 1 {name=l27 lab=VDD}
 C {lab_pin.sym} 1300 200 0 0 {name=l28 lab=VTH}
 C {lab_pin.sym} 1340 230 0 1 {name=l29 lab=REF}
