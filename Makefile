@@ -9,8 +9,9 @@ LAYOUTS := $(wildcard layout/*.tcl)
 MERGED := $(LAYOUTS:layout/%.tcl=build/merged/%.spice)
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layouts pictures rtl stress sim test unit signoff clean
+.PHONY: all netlists layouts pictures rtl stress sim test unit signoff crossings worst reenable clean
 .DELETE_ON_ERROR:
+.PRECIOUS: build/extracted/%.spice
 
 all: netlists layouts rtl stress
 
@@ -49,8 +50,10 @@ build/layout/%.gds: layout/%.tcl layout/extblock.py
 
 # Magic's netlist has one device a gate finger. merge.py joins the fingers of
 # each device again, which the block's configuration names as its extracted netlist.
+# Where that configuration names it through [vars] extracted, the var is emptied
+# here, since the merged file does not exist before the extraction.
 build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
-	signoff extract signoff/$*.toml $*
+	signoff extract signoff/$*.toml $* -j 1 $$(grep -q '^extracted = ' signoff/$*.toml && echo -D extracted=)
 	@test -s $@ || { echo "signoff extract wrote no $@"; exit 1; }
 
 build/merged/%.spice: build/extracted/%.spice layout/merge.py
@@ -69,12 +72,27 @@ sim: all
 unit: all
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration: the drawn blocks first, then the whole DCO. Each prints its
+# own verdict; the run fails if any of them fails.
+CONFIGS := $(LAYOUTS:layout/%.tcl=signoff/%.toml) signoff/dco.toml
+
 signoff: all
-	signoff run signoff/dco.toml
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 test: unit
-	signoff run signoff/dco.toml; status=$$?; \
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+# DESIGN RUNS OUTSIDE CI
+# Results, failures included, are written to doc/ and committed.
+crossings: all
+	$(PYTHON) bench/record.py doc/crossings.rst crossings
+
+worst: all
+	$(PYTHON) bench/record.py doc/crossings_worst.rst worst $(CORNER)
+
+reenable: all
+	$(PYTHON) bench/record.py doc/reenable.rst reenable
 
 clean:
 	rm -rf build

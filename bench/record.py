@@ -5,11 +5,12 @@ import os
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 CONFIG = "bench/crossings.toml"
-CORES = os.environ.get("RECORD_CORES", "3")
+WORKERS = int(os.environ.get("RECORD_WORKERS", "6"))  # one single-threaded run each
 
 CROSSINGS = ["ss_cold_typ", "ff_hot_low", "ss_bcs_cold", "ss_bcs_hot", "ff_wcs_cold", "ff_wcs_hot"]
 SHORTEST = [  # each block's shortest bench: (bench, --at settings)
@@ -26,7 +27,7 @@ REENABLE = [("ss_cold", "reenable", []), ("ff_hot", "reenable", [])]
 
 def run(corner, bench, settings):
     out = ROOT / "build" / "records" / "_".join([corner, bench, *settings]).replace("=", "")
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", CORES, "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
     for setting in settings:
         command += ["--at", setting]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -51,15 +52,20 @@ def table(results):
     return "\n".join(lines)
 
 
+def run_all(jobs):
+    with ThreadPoolExecutor(WORKERS) as pool:
+        return list(pool.map(lambda job: run(*job), jobs))
+
+
 def main(out, kind, *arguments):
     if kind == "crossings":
-        results = [run(corner, bench, settings) for corner in CROSSINGS for bench, settings in SHORTEST]
+        results = run_all([(corner, bench, settings) for corner in CROSSINGS for bench, settings in SHORTEST])
         title = "Runs at the crossings"
     elif kind == "worst":
-        results = [run(arguments[0], bench, settings) for bench, settings in WHOLE]
+        results = run_all([(arguments[0], bench, settings) for bench, settings in WHOLE])
         title = f"Whole-DCO runs at the worst crossing, {arguments[0]}"
     elif kind == "reenable":
-        results = [run(corner, bench, settings) for corner, bench, settings in REENABLE]
+        results = run_all([(corner, bench, settings) for corner, bench, settings in REENABLE])
         title = "Re-enable after a finished search"
     else:
         raise SystemExit(f"unknown record {kind}")

@@ -7,8 +7,8 @@ DCO search, EN low for 100 ns after the search has finished, then the search aga
 ven en_src 0 pwl(0 0 {ten} 0 {ten+100p} {vdd} {toff} {vdd} {toff+100p} 0 {ton} 0 {ton+100p} {vdd})
 ren en_src en 200
 
-* A small differential kick starts the second run, as the seeded imbalance starts the first.
-ikick outn outp pulse(0 30u {ton} 50p 50p 100p 1)
+* The second run starts from the same seeded imbalance as the first.
+.include imbalance_again.spice
 
 .tran 20p {tstop}
 

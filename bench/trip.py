@@ -2,7 +2,7 @@ import numpy as np
 
 from waveform import MeasureError, crossings, post, swing_pp, window
 
-SEARCH_FROM = 100e-9  # the first judging edge of the successive approximation
+SEARCH_FROM = 60e-9  # the first judging edge of the successive approximation
 DECISIONS = 7  # judged edges from there on, the last one on a level within 1 mV of the threshold
 SPAN = 5e-9  # swing taken over the last cycles before each judging edge
 SETTLE = 5e-9  # ABOVE read this long after the judging edge

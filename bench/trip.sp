@@ -42,16 +42,16 @@ cbufp bufp 0 20f
 cbufn bufn 0 20f
 
 * SUCCESSIVE APPROXIMATION OF THE SWING
-* The falling edges at 25 and 65 ns let PK settle. From the edge at 105 ns on,
-* ABOVE is taken 5 ns after each edge and the swing target moves against it by
-* step, step/2, ... step/32, so the edge at 345 ns judges a level within 1 mV of
-* the threshold.
-vcap1 cap1 0 pwl(0 0 110n 0 110.1n {vdd})
-vcap2 cap2 0 pwl(0 0 150n 0 150.1n {vdd})
-vcap3 cap3 0 pwl(0 0 190n 0 190.1n {vdd})
-vcap4 cap4 0 pwl(0 0 230n 0 230.1n {vdd})
-vcap5 cap5 0 pwl(0 0 270n 0 270.1n {vdd})
-vcap6 cap6 0 pwl(0 0 310n 0 310.1n {vdd})
+* The falling edge at 25 ns lets PK settle. From the edge at 65 ns on, ABOVE is
+* taken 5 ns after each edge and the swing target moves against it by step,
+* step/2, ... step/32, so the edge at 305 ns judges a level within 1 mV of the
+* threshold.
+vcap1 cap1 0 pwl(0 0 70n 0 70.1n {vdd})
+vcap2 cap2 0 pwl(0 0 110n 0 110.1n {vdd})
+vcap3 cap3 0 pwl(0 0 150n 0 150.1n {vdd})
+vcap4 cap4 0 pwl(0 0 190n 0 190.1n {vdd})
+vcap5 cap5 0 pwl(0 0 230n 0 230.1n {vdd})
+vcap6 cap6 0 pwl(0 0 270n 0 270.1n {vdd})
 aadc [above cap1 cap2 cap3 cap4 cap5 cap6] [above_d cap1_d cap2_d cap3_d cap4_d cap5_d cap6_d] adc_logic
 .model adc_logic adc_bridge(in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=10p fall_delay=10p)
 aff1 above_d cap1_d null null high1_d null judge
@@ -64,16 +64,16 @@ aff6 above_d cap6_d null null high6_d null judge
 adac [high1_d high2_d high3_d high4_d high5_d high6_d] [high1 high2 high3 high4 high5 high6] dac_logic
 .model dac_logic dac_bridge(out_low=0 out_high=1 out_undef=0.5 input_load=1f t_rise=50p t_fall=50p)
 benv target 0 v={first}
-+ + (time > 110n ? step*(1 - 2*v(high1)) : 0)
-+ + (time > 150n ? step/2*(1 - 2*v(high2)) : 0)
-+ + (time > 190n ? step/4*(1 - 2*v(high3)) : 0)
-+ + (time > 230n ? step/8*(1 - 2*v(high4)) : 0)
-+ + (time > 270n ? step/16*(1 - 2*v(high5)) : 0)
-+ + (time > 310n ? step/32*(1 - 2*v(high6)) : 0)
++ + (time > 70n ? step*(1 - 2*v(high1)) : 0)
++ + (time > 110n ? step/2*(1 - 2*v(high2)) : 0)
++ + (time > 150n ? step/4*(1 - 2*v(high3)) : 0)
++ + (time > 190n ? step/8*(1 - 2*v(high4)) : 0)
++ + (time > 230n ? step/16*(1 - 2*v(high5)) : 0)
++ + (time > 270n ? step/32*(1 - 2*v(high6)) : 0)
 renv target env 1k
 cenv env 0 0.3p
 
-.tran 20p 356n 0 20p
+.tran 20p 312n 0 20p
 
 .control
 set wr_singlescale

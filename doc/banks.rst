@@ -81,35 +81,48 @@ NMOS pull-down on each switch node with its gate on C[k] (4u for bit 5, halved
 per bit down to 0.5u). The nodes reach 0 V within a few nanoseconds of turn-on,
 and the pull-downs add about 1 fF of junction to an off node.
 
-C_fix is two 9.95 um MIMs in antiparallel across OUTP and OUTN (0.30 pF
-differential), so each side carries one bottom plate. It was set so that
-C(coarse 0, fine 0) is 2.14 pF without the coil at typical, and must be trimmed
-again once the drawn blocks are extracted.
+C_fix is two 9.5 um MIMs in antiparallel across OUTP and OUTN (0.27 pF
+differential), so each side carries one bottom plate. It was trimmed from
+0.30 pF with the core, tail DAC and fine array extracted, to put the band's
+two ends the same distance from their limits. The coverage run of
+signoff/dco.toml at ss_cold and ff_hot then gave a highest frequency of
+2.656 GHz at ss_cold (limit 2.60) and a lowest of 2.247 GHz at ff_hot
+(limit 2.30). With 0.30 pF they were 2.638 and 2.239 GHz.
 
 Fine unit and array
 -------------------
 
 A unit is a 1.64 um square MIM (4.3 fF) from each tank node to a switch node
-(SWP, SWN), a 2.2 um square MIM (7.6 fF) from each switch node to VSS, and a
-2u/0.13u NMOS between the two switch nodes with its gate on F[k]. With the
-switch on, the unit adds half the series MIM. With it off, the series MIM sees
-about 10.7 fF on its node, so the unit steps by about 0.62 fF at typical.
-Because the node capacitance is a MIM, the step follows the MIM corner as the
-coarse bank does, and the fine range in coarse steps barely moves across
-corners.
+(SWP, SWN), a 2.0 um square MIM (6.3 fF) from each switch node to VSS, and a
+2u/0.13u NMOS between the two switch nodes with its gate on F[k]. The node MIMs
+have their top plate on VSS, so each switch node is one Metal5 plate under its
+two MIMs. With the switch on, the unit adds half the series MIM. With it off,
+the series MIM sees about 10.8 fF on its node, so the unit steps by about
+0.61 fF at typical and its off node swings at 0.28 of the tank. Because the node
+capacitance is mostly a MIM, the step follows the MIM corner as the coarse bank
+does, and the fine range in coarse steps barely moves across corners.
 
-Each switch node goes to VSS through one 0.5 x 20 um rhigh (59 kohm at
-typical, 39 kohm at ff_hot). The kit's resistor models put half of a
-resistor's capacitance at each end. On silicon it is spread along the body, and
-at 2.4 GHz a resistor whose RC is well above 1/omega is seen only near the
-node, with an admittance close to sqrt(j omega C / R). The bias resistor must
-therefore stay short, so that the end model holds. At 20 um, omega RC is 1.7.
-The model puts 1.0 fF of the resistor on the node, while a distributed line of
-the same size gives 0.62 fF with 56 kohm of equivalent loss. The simulated step
-is therefore about 2% below the one to expect on silicon. The rhigh also
-settles the node to within 0.1 mV 20 ns after an F edge at ss_cold. See
+Each switch node goes to VSS through two 0.5 x 30 um rppd pieces in series
+(31 kohm at typical). The kit's resistor models put half of a piece's
+capacitance at each end. On silicon it is spread along the body, and at 2.4 GHz
+a resistor whose RC is well above 1/omega is seen only near the node, with an
+admittance close to sqrt(j omega C / R). A chain of pieces whose omega RC is 0.8
+or less each stays within 0.55 fF and 10% of a distributed line's admittance,
+and the unit tests hold every piece of the netlist to that limit. A 30 um piece
+reaches 0.76 at the highest sheet resistance. The chain puts about 0.25 fF more
+on the node than a distributed line of the same size, so the simulated step is
+about 1.7% below the one to expect on silicon. See
 failures/fine_unit_distributed_rc for the unit that relied on the rppd's own
 capacitance.
+
+A longer line would not lower the loss. Beyond about one RC length (37 um of
+rppd at 2.4 GHz) the node sees the line's characteristic admittance, whatever
+lies past it, and 60 um in all gives the off node within 10% of the least
+conductance that any length of 0.5 um rppd can give. That conductance is about
+twice that of the 0.5 x 20 um rhigh used before. The node MIM went from 2.2
+to 2.0 um square to make up for the larger capacitance of the rppd line, which
+holds the step. With the node at about 11 fF, the bias settles
+an F edge with a time constant near 0.4 ns.
 
 The array is 63 separate instances of the unit (XU[62:0]), so each unit can be
 placed on its own in the common-centroid layout.
@@ -122,7 +135,12 @@ VDD above nodes at 0 V. This leaves out 63 inverters, which would add 126 PSP
 devices to every whole-DCO transient. The fine_unit symbol keeps its VDD pin for
 the port order, but the pin is not used.
 
-.. list-table:: One fine unit alone, differential AC at 2.4 GHz with its ports at VDD (schematic)
+The unit figures below come from the fine_dnl bench without mismatch, run
+through signoff on the schematic at each corner: the array with every unit off,
+then each unit on alone, in a differential AC run at 2.4 GHz with the ports held
+at VDD. Off and Q off are the whole array's off state divided among the 63 units.
+
+.. list-table:: One fine unit, fine_dnl without mismatch (schematic)
    :header-rows: 1
 
    * - Corner
@@ -132,28 +150,186 @@ the port order, but the pin is not used.
      - Q off
      - Q on
    * - tt
-     - 1.533 fF
+     - 1.539 fF
      - 2.148 fF
-     - 0.615 fF
-     - 36
+     - 0.608 fF
+     - 15.6
      - 94
    * - ss_cold
-     - 1.664 fF
+     - 1.663 fF
      - 2.348 fF
-     - 0.684 fF
-     - 55
-     - 72
+     - 0.685 fF
+     - 17.2
+     - 73
    * - ff_hot
-     - 1.404 fF
+     - 1.415 fF
      - 1.946 fF
-     - 0.542 fF
-     - 23
+     - 0.531 fF
+     - 14.2
      - 103
 
-The off-state Q is set by the rhigh. A longer resistor would show less loss in
-the model but not on silicon, because beyond about one RC length its far end is
-no longer seen. The 63 off units together add about 1.1% to the coil's
-conductance at typical and 1.6% at ff_hot.
+The off-state Q is set by the rppd line. The 63 off units together take 94 uS
+at 2.4 GHz at every corner, 2.6% of the coil's conductance, against 1.1% with
+the rhigh.
+
+Layout
+~~~~~~
+
+The array is drawn by a Magic script from the kit's device generators. The 63
+units stand in 9 columns and 7 rows inside a ring of 36 dummy units. A unit is
+9.4 x 32.4 um, and the block with its buses is 111 x 294 um. Code 0 sits at
+the centre, and each later pair of codes takes two places symmetric about it,
+nearest first, so a linear gradient in either direction cancels after every
+pair. Each unit is symmetric about its own centre under a half turn, which maps
+its P half (SWP, RP1 and RP2, CP and CGP) onto its N half. Only the gate line,
+which runs down to the F tracks, breaks that symmetry.
+
+.. list-table:: Fine code of each unit, as seen from above, OUTP collector on the left
+   :header-rows: 0
+
+   * - 59
+     - 55
+     - 51
+     - 47
+     - 45
+     - 49
+     - 53
+     - 57
+     - 61
+   * - 42
+     - 38
+     - 34
+     - 30
+     - 28
+     - 32
+     - 36
+     - 40
+     - 44
+   * - 23
+     - 19
+     - 14
+     - 10
+     - 8
+     - 12
+     - 16
+     - 21
+     - 25
+   * - 18
+     - 6
+     - 3
+     - 2
+     - 0
+     - 1
+     - 4
+     - 5
+     - 17
+   * - 26
+     - 22
+     - 15
+     - 11
+     - 7
+     - 9
+     - 13
+     - 20
+     - 24
+   * - 43
+     - 39
+     - 35
+     - 31
+     - 27
+     - 29
+     - 33
+     - 37
+     - 41
+   * - 62
+     - 58
+     - 54
+     - 50
+     - 46
+     - 48
+     - 52
+     - 56
+     - 60
+
+The tank side of each row is one TopMetal1 run through the series MIMs' top
+plates, OUTP near the top of the units and OUTN near the bottom, 13 um apart.
+TopVia2 takes each run over the dummies to a TopMetal2 collector, OUTP at the
+left side of the array and OUTN at the right. Each gate goes down to its own
+Metal3 track below the SWN plates, the left half of a row to the left edge and
+the right half to the right. A dummy has every net on VSS, so LVS drops it and
+the schematic does not show it.
+
+.. list-table:: Ports of the drawn fine array
+   :header-rows: 1
+
+   * - Port
+     - Layer and place
+   * - OUTP
+     - TopMetal2 collector, left side
+   * - OUTN
+     - TopMetal2 collector, right side
+   * - F0 to F62
+     - Metal3 track ends, left and right sides
+   * - VSS
+     - Metal1 straps joining the row rails at both sides
+   * - VDD
+     - a Metal1 pad at the lower left, unused as in the schematic
+
+Extraction keeps each switch node's name: unit k's nodes are xu_k_swp and
+xu_k_swn in the extracted netlist (xu_62_swp for the last code), so a bench can
+probe them.
+
+The fine_step bench was run through signoff on signoff/fine_array.toml, once with
+the fine array as its schematic and once as its extracted layout, every other
+block as its schematic in both. The layout adds 55 fF differential to
+C(coarse 0, fine 0) at typical and takes 1.7 to 3.1% off the unit step.
+
+.. list-table:: fine_step on the dco with the fine array as schematic and as extracted layout
+   :header-rows: 1
+
+   * - Corner
+     - step_khz
+     - range_coarse_lsb
+     - c_low_pf
+     - unit_ff
+   * - tt, schematic
+     - 389.7
+     - 1.724
+     - 2.1721
+     - 0.6082
+   * - tt, extracted
+     - 366.7
+     - 1.680
+     - 2.2270
+     - 0.5928
+   * - ss_cold, schematic
+     - 394.4
+     - 1.759
+     - 2.3324
+     - 0.6848
+   * - ss_cold, extracted
+     - 369.7
+     - 1.704
+     - 2.3877
+     - 0.6635
+   * - ff_hot, schematic
+     - 383.4
+     - 1.689
+     - 2.0061
+     - 0.5312
+   * - ff_hot, extracted
+     - 362.9
+     - 1.660
+     - 2.0606
+     - 0.5221
+
+The extraction (signoff extract) puts 107 fF on OUTP and 108 fF on OUTN, and
+nothing between them. Of each, 70 fF goes to VSS, mostly the TopMetal1 runs
+and the collectors, and 29 fF to the unit's own switch nodes, which is the
+series MIM's top plate seen by its bottom plate beyond the MIM. The kit's MIM
+model leaves that fringe to extraction. Each switch node gains 3.7 fF of wiring,
+2.1 fF of it to VSS and 0.7 fF to the other switch node of its unit, largely
+between the switch's source and drain metal.
 
 Results
 -------
@@ -252,12 +428,13 @@ With the coil's 1.505 nH these capacitances give 2.18 to 2.80 GHz at typical,
 2.08 to 2.70 GHz at ss_cold and 2.29 to 2.92 GHz at ff_hot, before extraction
 and before the coil's series loss.
 
-The same bench run through signoff on the whole dco, with every block as its
-schematic and the rhigh-biased fine unit, gave the figures below. The unit
-holds the fine step near 400 kHz at every corner, and the totals at both ends
-of the band stay within 0.0021 pF of the rppd-biased unit.
+The same bench run through signoff on signoff/dco.toml, with the rppd-biased
+fine unit as its schematic, gave the figures below. The core and the tail DAC
+came from their extracted layouts, as that configuration lists them, and every
+other block from its schematic. The unit holds the fine step below 400 kHz at
+every corner, and the fine range at 1.71 coarse steps or more.
 
-.. list-table:: fine_step on the whole dco (schematic)
+.. list-table:: fine_step on the whole dco, fine array as schematic
    :header-rows: 1
 
    * - Corner
@@ -268,26 +445,29 @@ of the band stay within 0.0021 pF of the rppd-biased unit.
      - unit_ff
      - coarse_step_ff
    * - tt
-     - 401.0
-     - 1.714
-     - 2.1462
-     - 3.5554
-     - 0.6146
-     - 22.60
+     - 390.3
+     - 1.742
+     - 2.1700
+     - 3.5764
+     - 0.6082
+     - 22.00
    * - ss_cold
-     - 400.9
-     - 1.730
-     - 2.3056
-     - 3.8712
-     - 0.6842
-     - 24.91
+     - 395.3
+     - 1.774
+     - 2.3287
+     - 3.8920
+     - 0.6848
+     - 24.32
    * - ff_hot
-     - 398.9
-     - 1.698
-     - 1.9811
-     - 3.2331
-     - 0.5423
-     - 20.11
+     - 383.8
+     - 1.707
+     - 2.0050
+     - 3.2542
+     - 0.5312
+     - 19.61
+
+The C(coarse 0, fine 0) breakdown below dates from the stand-in run above, with
+the rhigh-biased unit.
 
 At typical, C(coarse 0, fine 0) is made up of 1.48 pF of off coarse cells,
 0.30 pF of C_fix, 0.10 pF of off fine units, 0.14 pF of core (the pair at its
@@ -296,8 +476,9 @@ stand-in loads. The off cells carry 0.11 pF more than the plan's 1.37 pF
 because their on/off ratio is 1.92 instead of 2, and the core carries 0.04 pF
 more, so C_fix is 0.30 pF rather than 0.45 pF.
 
-bench/fine_dnl.sp run through signoff at tt with 3 mismatch samples gave
-dnl_lsb from 0.017 to 0.022, with the mean unit between 0.614 and 0.616 fF.
+bench/fine_dnl.sp run through signoff at tt with 5 mismatch samples on the
+rppd-biased unit gave dnl_lsb from 0.017 to 0.022, with the mean unit between
+0.608 and 0.609 fF.
 
 Stress
 ------
@@ -306,8 +487,8 @@ A transient with OUTP and OUTN driven at 1.1 Vpp differential around 1.32 V
 (ff_hot, all coarse bits off, alternate fine units on) put the off coarse switch
 nodes at 1.450 V peak against their gates at 0 V. The switch Vds stayed below
 0.27 V, the off fine nodes swung by 74 mV and the on fine nodes by 3 mV. That
-run used the earlier rppd-biased fine unit. The present unit's off nodes swing
-at 0.29 of the tank instead of 0.27, about 80 mV in the same case. The
+run used the first rppd-biased fine unit. The present unit's off nodes swing
+at 0.28 of the tank instead of 0.27, about 77 mV in the same case. The
 whole-circuit stress rows still have to show this through start-up and band
 changes.
 
@@ -332,13 +513,10 @@ on a missing, garbled or truncated table, or on a table that lacks a state.
 Open items
 ----------
 
-- fine_dnl has run with 3 mismatch samples on the rhigh-biased unit, not yet
+- fine_dnl has run with 5 mismatch samples on the rppd-biased unit, not yet
   with the row's full count.
-- The fine array layout must keep each bias resistor as one short rhigh. A
-  longer or wider one needs the distributed estimate again before its
-  simulated step can be trusted.
-- C_fix must be trimmed once the real detector and buffer loads, and later the
-  extracted values, are known.
+- The extracted fine array adds about 55 fF differential to the tank, and its
+  63 off units 2.6% to the coil's conductance.
 - With every coarse bit on, the bank adds about 9% to the coil's conductance
   at 2.4 GHz (bank Q 138). The start-code swing at the bottom of the band has
   to absorb this loss, and the startup rows at coarse 48 will show whether it

@@ -98,8 +98,8 @@ block is a number of these PMOS fingers.
   itself. With the first diode of one finger behind 5 kohm and then 1 kohm,
   the kick took 15 to 25 ns to recover, which left the swing up to 1.1% short
   at the judging edge.
-- VG comes from 56 fingers (140 uA) into two core fingers (10u/0.13u) stacked
-  on 2.35 kohm rppd. The replica runs near the pair's full-scale density, so
+- VG comes from 112 fingers (280 uA) into four core fingers (20u/0.13u)
+  stacked on 1.18 kohm rppd. The replica runs near the pair's full-scale density, so
   the quiescent tail at full scale sits near the replica's source (0.31 V at
   ss_cold) and the DAC keeps its margin.
 - IBD is four fingers (10 uA) into the detector's own diode.
@@ -176,6 +176,14 @@ are up:
 - M19 (0.5u/4u) trips when that copy passes about 0.6 V, two thirds of VG, and
   pulls HOLD down against one 2.5 uA PMOS finger.
 - M21 holds NB at VSS while HOLD is high. NB then rises through 1 kohm.
+
+The VG leg carried 140 uA until the runs at the crossings of the supply,
+temperature and passive ranges. With bcs resistors and capacitors, R3 and C3
+release NB early, while VG still stood 50 to 70 mV under its final value, and
+the tail sank below its margin (note "Tail margin at the crossings"). At
+280 uA VG charges the core gates twice as fast and lies closer to its final
+value at the release. The leg's devices and R2 were scaled together, so VG and
+the quiescent tail keep their DC values.
 
 With the core's first 10 kohm gate resistors, NB and VG reached 1% of their
 final values 100 to 150 ns after EN, well beyond the 20 ns first aimed for. Start-up at code 8 still completes within 160 ns in
@@ -342,14 +350,19 @@ minimum there is the instant of enable, before any DAC current flows. At
 ss_cold the tail starts near 0.36 V. In the whole DCO, bench/tail.sp at ss_cold
 gives 110.7 mV.
 
-The bias block draws about 0.26 mW at tt including IREF, most of it in the VG
+The bias block draws about 0.43 mW at tt including IREF, most of it in the VG
 leg. At code 15 and the middle of the band the supply current of core, DAC and
 bias is 3.65 mA at tt.
 
 Open points
 -----------
 
-- The tail margin in the whole DCO is 110.7 mV at ss_cold, close to its limit.
+- With the 280 uA VG leg, the tail bench of the whole DCO gives 147 mV at
+  ss_cold and 114 mV at ss_cold with bcs passives (extracted DAC and core,
+  bench/crossings.toml). At ss with bcs passives and 85 C it gives 86 mV once
+  NB is released (note "Tail margin at the crossings").
+- At 85 C the tail leaks to 0 V while EN is low, so the tail bench's minimum
+  there falls before NB is released, with no DAC current flowing.
 - NB and VG settle in 100 to 150 ns, not 20 ns.
 - Start-up at ss_cold and coarse 48 takes 181.5 ns in the whole DCO, close to
   the 200 ns limit.

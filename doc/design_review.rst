@@ -50,7 +50,7 @@ signoff/pending are built but not yet met, or not yet built.
    * - A 6-minute search run implies an 11 ps step, which under-reads peaks by up to 0.46% and lowers the frequency by 0.31%; the rows as first written asked for about 385 CPU-minutes
      - low
      - Peaks and zero crossings are interpolated in the post scripts, which are tested on synthetic sines, and the search rows run at coarse 16 and 48 only
-     - tests/test_waveform.py (interpolated peaks on coarse and uneven steps); the comparison run of the search at the CI step and at 3 ps is not yet made
+     - tests/test_waveform.py (interpolated peaks on coarse and uneven steps); the search at ff_hot, coarse 16, gave 2.6922 GHz and 0.9066 Vpp with a 3 ps largest step against 2.6894 GHz and 0.9039 Vpp at the 20 ps step of CI (0.10% and 0.30% low), so the step was kept
 
 Second review
 -------------
@@ -78,3 +78,39 @@ Each held for the first design and was shown by one run before it was fixed.
      - medium
      - A larger NB diode settles NB in about 2 to 5 ns, ahead of the tank (peak 0.94 Vpp after 63 to 0 with the quarter currents of that time). The change from 15 to 32 then showed the opposite hazard, a bit that turns on only as fast as its 50 ns rppd, which peaked at 1.42 Vpp. Pull-downs on the coarse switch nodes close it in a few ns (peak 1.06 Vpp, stress 1.476 V)
      - Project rows retune_stress (coarse 63 to 0) and retune_stress_up (coarse 15 to 32) at ff_hot (bench retune)
+
+Third review
+------------
+
+The landed design was read again as netlists and waveforms, with search runs
+at extra coarse codes and VTH settings. Each case below was seen in a run and
+is now covered by a row or a recorded run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - One DAC code raises the swing by 1.14 to 1.18 times at the landing codes, while the trip had a sigma of 7.5 mV about 0.85 Vpp. At ff_hot, coarse 22 landed on code 10 at 0.987 Vpp, and with VTH 1.5% high coarse 21 landed at 0.996 Vpp. The staircase trip testbench resolved the trip to 12 to 25 mV only, on an ideal IBD source and RC stand-ins for the buffers
+     - high
+     - The trip testbench finds the threshold by successive approximation to 1 mV, on the real bias block and buffers. The detector followers are four times larger with 2.4 pF coupling, the comparator's preamplifier pair twice, and VTH is 0.732 V. The trip sits at 0.824 to 0.828 Vpp over the corners with a sigma of 4.6 mV, inside the 0.800 to 0.855 Vpp that lands within the window at a step of 1.17
+     - Project rows trip (0.812 to 0.843 Vpp, every corner) and trip_mismatch (0.800 to 0.855 Vpp at 3 sigma, 30 samples); swing_trip_high (VTH 0.745 V, coarse 31) and swing_trip_low (VTH 0.719 V, coarse 23) at ff_hot; note "Search landing above 1.0 Vpp"
+   * - With EN low the DCO drew about 0.7 mA, since the self-biased buffers rested at their switching point and the comparator's preamplifier stayed biased
+     - high
+     - A footer and an input pull-up in each buffer park OUT low, and a footer under the comparator's loads opens its last path to VSS. The bench's IREF follows EN and the current is read at the DCO's own VDD pin; the 3 uA that the detector divider draws from VTH is printed beside it
+     - Project rows idle_current (10 uA at tt and ss_cold) and idle_current_hot (100 uA at ff_hot), bench idle; re-enable run at ss_cold and ff_hot with rows reenable_startup, reenable_search and reenable_swing (make reenable, outside CI), recorded under "Re-enable after a finished search"; its first run missed start-up, note "Start-up after re-enable from a single kick"
+   * - The fine unit's bias resistors were rhigh, where the specification names rppd for both banks
+     - medium
+     - Two rppd pieces of 0.5 by 30 um in series on each side, each short enough for the kit's end-lumped model (Tuning banks, section Fine unit and array)
+     - Rows fine_step and fine_range at every corner; tests/test_fine_unit.py
+   * - The tail bench read device vectors and the stress probes named inner nets of the schematic, which an extracted netlist renumbers and flattens, so both runs would be void once a block is drawn
+     - high
+     - The tail margin comes from labelled drain nodes and bench-side replicas of the bit devices. The stress probes are built from each drawn block's merged extracted netlist, the one that signoff/dco.toml simulates
+     - Rows tail_headroom (tail_dac and dco configurations) and stress; tests/test_tail.py and tests/test_stress_probes.py
+   * - CI time on the landing machine was 58 minutes before the drawn blocks, their extracted runs and the planted faults. Magic's netlists hold one device a gate finger (486 in the tail DAC), which tripled the tail bench's CPU time
+     - medium
+     - The fingers of each extracted device are joined again (layout/merge.py), the trip testbench covers 312 ns, and the new rows and faults use short benches
+     - The clean-clone CI time in the README

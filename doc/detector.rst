@@ -1,7 +1,8 @@
 Peak detector, comparator and buffer
 ====================================
 
-The search needs to know when the tank swing has passed 0.85 Vpp differential.
+The search needs to know when the tank swing has passed its trip point, about
+0.83 Vpp differential.
 Two AC-coupled NMOS followers rectify the upper peaks of OUTP and OUTN onto PK,
 a replica follower makes REF from the bench voltage VTH, and a clocked
 comparator decides once per 25 MHz clock whether PK is above REF. Two
@@ -9,13 +10,17 @@ AC-coupled inverter buffers drive the divider from the tank. All three blocks
 are xschem schematics, and every figure below comes from their schematic
 netlists.
 
-We chose VTH = 0.745 V. It reaches the block through the bench's 1 kohm, and
-the divider draws 3 uA from it.
+We chose VTH = 0.732 V. It reaches the block through the bench's 1 kohm, and
+the divider draws 3 uA from it. The search lands on the first code at or above
+the trip, and at ff_hot one code raises the swing by up to 1.17 times at the
+landing codes, so the trip must stay within 0.800 to 0.855 Vpp for every
+landing to fall inside 0.8 to 1.0 Vpp. That window sets the sizes of the
+followers, the replica and the preamplifier pair below.
 
 Peak detector
 -------------
 
-Each follower gate takes its side of the tank through a 0.73 pF cap_cmim and
+Each follower gate takes its side of the tank through a 2.4 pF cap_cmim and
 sits at VB = 0.8 VTH, set by a divider of five equal 50 kohm rppd units and fed
 to the gates through 52 kohm. The followers' sources join on PK, which holds a
 24 fF MIM and is discharged by an 8 uA sink, so PK follows the upper peaks of
@@ -46,7 +51,7 @@ IBD moves PK against REF by 0.2 mV.
      - tank nodes, through the coupling capacitors only
    * - VTH
      - in
-     - threshold from the bench, 0.745 V, 3 uA into the divider
+     - threshold from the bench, 0.732 V, 3 uA into the divider
    * - IBD
      - in
      - 10 uA sourced into the pin by the bias block
@@ -67,8 +72,8 @@ IBD moves PK against REF by 0.2 mV.
      - Size
      - Reason
    * - CP, CN
-     - cap_cmim 22u x 22u
-     - coupling 0.95 or more at every corner, bottom plate on the tank
+     - cap_cmim 40u x 40u
+     - coupling 0.97, so the MIM corner moves the trip by 0.3% at most; bottom plate on the tank
    * - RBP, RBN
      - rppd 0.5u x 100u
      - 52 kohm gate bias, about 200 times the tank impedance
@@ -76,11 +81,11 @@ IBD moves PK against REF by 0.2 mV.
      - rppd 1u x 192u each
      - 50 kohm units for a well-matched 1:4 ratio
    * - MP, MN
-     - 8u/1u, ng=2
-     - weak inversion at the peak, 27 fF on each tank node
+     - 32u/1u, ng=8
+     - 0.63 mV sigma at PK with MR, 72 fF on each tank node
    * - MR
-     - 24u/1u, ng=3
-     - replica, 34 uA
+     - 96u/1u, ng=12
+     - replica, three follower widths at 34 uA
    * - CH, CHR
      - cap_cmim 4u x 4u
      - hold capacitance, kept small for settling
@@ -91,8 +96,8 @@ IBD moves PK against REF by 0.2 mV.
 Comparator
 ----------
 
-A resistively loaded PMOS pair (32u/1u, 18 kohm tail resistor) amplifies PK
-minus REF by 5.4 ahead of a StrongARM latch with PMOS inputs. Each
+A resistively loaded PMOS pair (64u/1u, 18 kohm tail resistor) amplifies PK
+minus REF by 6.6 ahead of a StrongARM latch with PMOS inputs. Each
 preamplifier output has 42 kohm to VSS and 210 kohm to VDD. It sits at 0.41 to
 0.63 V when the inputs are equal and stays above 0.2 V when the pair is fully
 steered. The latch evaluates while CLK is low and clears O1 and O2 to VSS while
@@ -125,9 +130,16 @@ on the preamplifier outputs, and four choices keep it within bounds:
 - The output latch has no series devices, so it has no floating node for the
   clock edges to push above VDD.
 
-The pull-up resistors lower the preamplifier gain from 8.8 to 5.4, so the
-latch's NMOS pair M5 and M6 was widened to 4u to hold the offset at 0.70 mV
-sigma. The comparator has 17 MOS devices and 7 rppd.
+The pull-up resistors lower the preamplifier gain, so the latch's NMOS pair M5
+and M6 was widened to 4u. With the 32u pair the comparator's offset was
+0.70 mV sigma, 0.58 mV of it from the pair. The pair is now 64u/1u, which
+gives 0.42 mV for the pair alone.
+
+While EN is low, M15 (4u/0.13u) opens the common foot of the two load
+resistors, so the preamplifier and its pull-ups draw nothing, AN and AP float
+up to VDD and the latch inputs stay off while CLK runs. The footer drops 3 mV
+at typical, common to both loads. The comparator has 18 MOS devices and
+7 rppd.
 
 .. list-table:: comparator ports
    :header-rows: 1
@@ -250,6 +262,12 @@ at its own trip point, and an output inverter drives the 20 fF load. The input
 inverter is 8u/16u so that it still has gain at 2.9 GHz at 1.08 V and -40 C.
 The output inverter is 3u/6u.
 
+While EN is low, the NMOS footer M5 (16u/0.13u, twice the input NMOS) opens
+the input inverter and the PMOS M6 (0.5u) holds its input at VDD. The bias
+resistor then pulls the inverter's output up to VDD as well, so OUT rests low
+and no current flows. After EN rises the input settles to the trip point
+within about 30 ns through the 52 kohm resistor.
+
 .. list-table:: buffer ports
    :header-rows: 1
 
@@ -261,7 +279,10 @@ The output inverter is 3u/6u.
      - tank node, through the coupling capacitor only
    * - OUT
      - out
-     - rail-to-rail square wave into 20 fF
+     - rail-to-rail square wave into 20 fF, low while EN is low
+   * - EN
+     - in
+     - enable, active high
    * - VDD, VSS
      - supply
      -
@@ -271,21 +292,19 @@ Testbenches
 
 The trip testbench (bench/trip.sp) drives the coil model, resonated near
 2.4 GHz by a bench capacitor, with a differential bench current at 2.4 GHz
-through 20 kohm. The drive is scaled to a 266 ohm tank, which puts the measured
-swings on the written levels with trapezoidal integration at 20 ps steps. The swing steps at each rising clock edge through 0.75,
-0.805, 0.82, 0.83 to 0.87 in steps of 0.01, 0.895 and 0.95 Vpp, and the
-comparator judges each level at the next falling edge. The post script takes the
-interpolated swing over the 5 ns before each falling edge and ABOVE 5 ns after
-it, and prints trip_vpp, the midpoint between the last swing judged low and the
-first judged high. The result is therefore resolved to about 1.2% near
-0.85 Vpp. The window limits fall between levels, so only a trip point less
-than 0.3% outside the window can read inside it.
-
-By default the buffers are replaced by 55 fF and 10 kohm per side. The
-resistance was chosen so that the tank swings within 1% of its swing with the
-switching buffers, rather than taken from the stand-alone input load below. The run takes 34 CPU seconds.
-With buffers=1 the switching buffers run instead, and the run takes about
-100 CPU seconds.
+through 20 kohm, scaled to a 257 ohm tank so that the swing lands near its
+target. The bias block makes IBD from a 20 uA IREF at the coarse code's
+eighth, and the two switching buffers load the tank, each into 20 fF. The
+comparator judges every falling edge of the 25 MHz clock. After one edge for
+PK to settle, the swing target starts at 0.83 Vpp and moves against each
+decision by 32, 16, 8, 4, 2 and 1 mV, so the seventh judged edge sees a level within
+1 mV of the threshold. A bench successive-approximation register of XSPICE
+flip-flops takes ABOVE 5 ns after each edge. The post script takes the
+interpolated swing over the 5 ns before each judged edge and ABOVE 5 ns after
+it, and prints trip_vpp, the midpoint between the highest swing judged low and
+the lowest judged high, with that bracket in bracket_mv. It fails where the
+bracket is wider than 4 mV, or where every decision went one way. The run
+covers 312 ns and takes about a minute of CPU time.
 
 The block figures come from short testbenches outside bench/: the detector and
 comparator from sine sources of 0.2125 V amplitude (0.85 Vpp differential)
@@ -296,7 +315,7 @@ fixed seeds 1 to 30.
 Results
 -------
 
-.. list-table:: Trip point (Vpp), trip testbench through signoff sim, rtank 266 ohm
+.. list-table:: Trip point (Vpp), trip testbench through signoff sim, VTH 0.732 V, schematic netlists
    :header-rows: 1
 
    * - Run
@@ -304,21 +323,47 @@ Results
      - ss_cold
      - ff_hot
    * - Nominal
-     - 0.855
-     - 0.855
-     - 0.844
+     - 0.828
+     - 0.824
+     - 0.826
    * - 30 mismatch samples, mean and sigma
-     - 0.850, 0.0117
+     - 0.827, 0.0046
      -
      -
    * - Mean plus and minus 3 sigma
-     - 0.815 to 0.885
+     - 0.813 to 0.841
      -
      -
 
-With the first comparator and gear integration, the switching buffers
-(buffers=1) moved the tt trip point from 0.854 to 0.848 Vpp; that run was not
-repeated.
+The same bench on the earlier sizes (8u followers, 22 um coupling, 32u
+preamplifier pair) and VTH 0.745 V gave 0.851 Vpp with a sigma of 7.5 mV over
+the same 30 samples. With 32u followers and 28 um coupling capacitors the trip
+rose to 0.871 Vpp at ff_hot against 0.866 at tt, because the low MIM corner
+lowers the coupling into the wider followers. The 40 um capacitors turned that
+into 0.843 at ff_hot against 0.841 at tt (VTH 0.745 V).
+
+.. list-table:: Detector, block testbench with the present sizes
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Coupling onto the follower gate
+     - 0.969
+     - 0.972
+     - 0.965
+   * - Load on each tank node at 2.4 GHz (fF)
+     - 72
+     - 71
+     - 73
+   * - PK minus REF at 0.85 Vpp (mV)
+     - 0.65
+     - 1.04
+     - 0.60
+
+The table below was measured on the earlier sizes (8u followers, 22 um
+coupling, 32u preamplifier pair) and was not repeated.
 
 .. list-table:: Detector and comparator, block testbenches
    :header-rows: 1
@@ -369,15 +414,18 @@ differential swing.
    * - Part
      - Mean (mV)
      - Sigma (mV)
-   * - Detector (PK minus REF at 0.85 Vpp)
+   * - Detector (PK minus REF at 0.85 Vpp), present sizes
+     - 0.65
+     - 0.63
+   * - Comparator preamplifier pair alone (DC), present sizes
+     - -0.02
+     - 0.42
+   * - Detector, earlier sizes
      - -0.55
      - 1.16
-   * - Comparator (0.5 mV steps)
+   * - Comparator, earlier sizes (0.5 mV steps)
      - 0.06
      - 0.70
-   * - Together
-     -
-     - 1.37
 
 .. list-table:: Buffer, 0.2 V input amplitude into 20 fF
    :header-rows: 1
@@ -404,19 +452,61 @@ output overshoots the rails. At ss_cold and 2.9 GHz it falls to 92% at 0.18 V
 input and 63% at 0.15 V, so the buffer has about 10% of amplitude in hand at
 the bottom of the window. The two buffers take 0.57 mW at tt and 2.4 GHz.
 
+Trip inside the search
+----------------------
+
+The trip testbench drives the detector with a sine through the tank impedance
+and judges a settled swing. In the search the comparator judges the class-C
+tank's own waveform 20 ns after each code step. We searched VTH by successive
+approximation with the DAC code held, in the whole DCO (a bench kept outside
+the project, schematic netlists with the core and tail DAC extracted).
+
+.. list-table:: Trip in the whole DCO against the trip testbench (Vpp)
+   :header-rows: 1
+
+   * - Corner, coarse, code
+     - Settled swing
+     - VTH that trips on it (V)
+     - Trip at VTH 0.732 V
+     - Trip testbench
+   * - ff_hot, 23, 9
+     - 0.827
+     - 0.7265
+     - 0.833
+     - 0.826
+   * - tt, 32, 10
+     - 0.810
+     - 0.7245
+     - 0.818
+     - 0.828
+
+In the DCO the trip sits 7 mV higher at ff_hot and 10 mV lower at tt than on
+the testbench. With the testbench's 3 sigma of 14 mV that still spans 0.804 to
+0.847 Vpp, inside 0.800 to 0.855. The rows swing_trip_high and swing_trip_low
+run the search itself, so they include this difference.
+
+A run with one code step (8 to 9, ff_hot, coarse 23, the same netlists) shows
+part of the cause. The step lowers the tank's common mode by 1.5 mV. The
+follower gates take that through the coupling capacitors and recover through
+52 kohm and the divider's own 40 kohm, with a time constant near 300 ns. At the
+judging edge PK minus REF stands 1.6 mV under its value 280 ns later, which is
+about 10 mVpp of swing at 0.16 V per Vpp; 0.9 mV of it settles within the
+next 40 ns. Gate resistors of 13 kohm left 1.35 mV, because the divider sets
+most of the time constant, so we kept 52 kohm.
+
 Open points
 -----------
 
-- Detector and comparator offsets add to 1.37 mV sigma at PK, not 0.8 mV. Most
-  of it comes from the followers, and larger followers would load the tank
-  beyond the 0.04 pF budget. The trip row under mismatch still holds, with
-  1.4% to spare at the top of the window and 1.9% at the bottom.
-- The detector reaches the new level within 1.0 to 1.5 mV (about 1% of the
-  trip point) 5 ns after a 10% step, and within 0.4 mV after 10 ns.
+- The trip's mean over the corners (0.824 to 0.828 Vpp) and its 3 sigma spread
+  at tt (0.813 to 0.841 Vpp) leave 13 mV at the bottom and 14 mV at the top of
+  the 0.800 to 0.855 Vpp window on the testbench. Inside the search the trip
+  moves by -10 to +7 mV (section Trip inside the search).
+- The replica's gate does not see the tank's common mode, so a code step
+  leaves the follower gates low for a few hundred nanoseconds. Coupling the
+  replica gate to both tank nodes through equal capacitors would cancel this.
+- The wider followers load each tank node with 72 fF at 2.4 GHz against 27 fF
+  before, which lowers the band by about 0.4%.
+- The settling, ripple and decision-time figures above come from the earlier
+  sizes and were not measured again.
 - At ss_cold ABOVE reaches 90% 2.09 ns after the clock edge for a 0.8 mV
   input, slightly over 2 ns (comparator section above).
-- The trip result is resolved to 1.2%, so the mismatch sigma above carries
-  about 0.35% of quantisation.
-- The tank load of detector and buffers is 82 fF per side at tt, 0.041 pF
-  differential.
-- The trip testbench takes 34 CPU seconds, a little over 0.5 CPU minutes.

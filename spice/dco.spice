@@ -26,13 +26,12 @@ xcmp PK REF CLK EN ABOVE VDD VSS comparator
 xbufp OUTP BUFP EN VDD VSS buffer
 xbufn OUTN BUFN EN VDD VSS buffer
 
-* WIRE LOADS (estimates until the drawn blocks replace them)
+* WIRE LOADS BETWEEN BLOCKS
+* The drawn core and tail DAC bring their own wiring, TAIL included.
 * tank: bank and coil feed lines, about 300 um a side
 cw_outp OUTP VSS 150f
 cw_outn OUTN VSS 150f
 cw_tank OUTP OUTN 10f
-* tail: core to DAC and tail capacitor
-cw_tail TAIL VSS 40f
 * bias lines to the DAC, core and detector
 cw_nb NB VSS 20f
 cw_vg VG VSS 20f

@@ -85,3 +85,11 @@ run
     found = re.search(r"stress_v = (\S+)", result.stdout)
     assert found, result.stdout[-2000:] + result.stderr[-2000:]
     assert float(found[1]) == pytest.approx(worst, abs=2e-3)
+
+
+def test_a_dummy_with_every_terminal_on_ground_is_left_out(tmp_path):
+    cell = CELL.replace(".ends", "XM3 0 0 0 0 sg13_lv_nmos w=1u l=0.13u ng=1\n.ends")
+    run, out = generate(tmp_path, cells=(cell, TOP))
+    assert run.returncode == 0, run.stderr
+    assert "xdut.x1.xm3" not in out.read_text()
+    assert "xdut.x1.xm2" in out.read_text()

@@ -10,14 +10,14 @@ from conftest import ROOT, uneven_time, write_table
 from waveform import MeasureError
 
 VDD = 1.2
-FIRST, STEP = 0.84, 0.032  # the bench's first level and first step
-FALLS = 25e-9 + 40e-9 * np.arange(9)  # falling clock edges; the last seven are judged
+FIRST, STEP = 0.83, 0.032  # the bench's first level and first step
+FALLS = 25e-9 + 40e-9 * np.arange(8)  # falling clock edges; the last seven are judged
 CAPTURE = 5e-9  # the bench takes ABOVE this long after each judged edge
 
 
 def levels(threshold, inverted=False):
     """Swing judged at each falling edge as the bench's successive approximation sets it."""
-    level, judged = FIRST, [FIRST, FIRST]
+    level, judged = FIRST, [FIRST]
     for bit in range(7):
         judged.append(level)
         high = (level >= threshold) != inverted
@@ -26,7 +26,7 @@ def levels(threshold, inverted=False):
     return np.array(judged)
 
 
-def trip_table(threshold=0.8537, inverted=False, above_level=VDD, stop=356e-9, flip=None):
+def trip_table(threshold=0.8337, inverted=False, above_level=VDD, stop=312e-9, flip=None):
     """The bench's run as it should look: the swing changes 5 ns after each judged edge and ABOVE
     takes the decision 1 ns after each falling edge. flip inverts the decision of one edge."""
     judged = levels(threshold, inverted)
@@ -60,7 +60,7 @@ def run_post(tmp_path, source=None):
 
 
 # KNOWN ANSWERS
-@pytest.mark.parametrize("threshold", [0.8537, 0.8121, 0.8702])
+@pytest.mark.parametrize("threshold", [0.8337, 0.8121, 0.8502])
 def test_trip_is_bracketed_within_a_millivolt(threshold):
     figures = trip.measure(trip_table(threshold))
     assert figures["trip_vpp"] == pytest.approx(threshold, abs=1e-3)
@@ -68,22 +68,22 @@ def test_trip_is_bracketed_within_a_millivolt(threshold):
 
 
 def test_trip_reads_the_differential_swing_not_one_side():
-    table = trip_table(0.8537)
+    table = trip_table(0.8337)
     table["v(outn)"] = np.full_like(table["time"], VDD)
-    assert trip.measure(table)["trip_vpp"] == pytest.approx(0.5 * 0.8537, abs=1e-3)
+    assert trip.measure(table)["trip_vpp"] == pytest.approx(0.5 * 0.8337, abs=1e-3)
 
 
 def test_post_script_prints_the_figure(tmp_path):
-    write_table(tmp_path / "trip.txt", trip_table(0.8537))
+    write_table(tmp_path / "trip.txt", trip_table(0.8337))
     run = run_post(tmp_path)
     assert run.returncode == 0, run.stderr
-    assert float(run.stdout.split("trip_vpp =")[1].split()[0]) == pytest.approx(0.8537, abs=1e-3)
+    assert float(run.stdout.split("trip_vpp =")[1].split()[0]) == pytest.approx(0.8337, abs=1e-3)
 
 
 # WRONG POLARITY OR NO DECISION
 def test_inverted_above_fails():
     with pytest.raises(MeasureError, match="bracketed|every level|never"):
-        trip.measure(trip_table(0.8537, inverted=True))
+        trip.measure(trip_table(0.8337, inverted=True))
 
 
 def test_above_that_never_rises_fails():
@@ -98,13 +98,13 @@ def test_above_that_never_falls_fails():
 
 def test_undecided_above_fails():
     with pytest.raises(MeasureError, match="undecided"):
-        trip.measure(trip_table(0.8537, above_level=0.5 * VDD))
+        trip.measure(trip_table(0.8337, above_level=0.5 * VDD))
 
 
 def test_decision_far_from_the_threshold_fails():
-    # the second judged edge sits 32 mV above the threshold; a low decision there leaves no bracket
+    # the second judged edge sits 28 mV above the threshold; a low decision there leaves no bracket
     with pytest.raises(MeasureError, match="bracketed"):
-        trip.measure(trip_table(0.8537, flip=3))
+        trip.measure(trip_table(0.8337, flip=2))
 
 
 # MISSING, GARBLED AND TRUNCATED INPUT

@@ -95,22 +95,22 @@ C {sg13g2_pr/rppd.sym} 800 250 0 0 {name=R1 w=0.5e-6 l=1.8e-6 model=rppd body=VS
 C {lab_pin.sym} 800 220 0 1 {name=l49 lab=NBD}
 C {lab_pin.sym} 800 280 0 1 {name=l50 lab=NB}
 T {1 kohm: NB settles in about 5 ns, and the envelope overshoot after a code step stays low} 740 300 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M10 l=0.5u w=112u ng=56 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 -300 0 0 {name=M10 l=0.5u w=224u ng=112 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 -330 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 1980 -300 0 0 {name=l52 lab=PB}
 C {lab_pin.sym} 2020 -270 0 1 {name=l53 lab=VG}
 C {lab_pin.sym} 2020 -300 0 1 {name=l54 lab=VDD}
-T {140 uA, charges the core gate network fast} 1940 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M11 l=0.13u w=10u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {280 uA, so VG is near its final value when NB is released} 1940 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M11 l=0.13u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 -30 0 1 {name=l55 lab=VG}
 C {lab_pin.sym} 1980 0 0 0 {name=l56 lab=VG}
 C {lab_pin.sym} 2020 30 0 1 {name=l57 lab=VS}
 C {lab_pin.sym} 2020 0 0 1 {name=l58 lab=VSS}
-T {two core fingers at the pair's full-scale density} 1940 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=R2 w=1e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {four core fingers at the pair's full-scale density} 1940 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2000 250 0 0 {name=R2 w=2e-6 l=9e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 2000 220 0 1 {name=l59 lab=VS}
 C {lab_pin.sym} 2000 280 0 1 {name=l60 lab=VSS}
-T {2.35 kohm, puts the quiescent tail near 0.31 V cold} 1940 300 0 0 0.2 0.2 {}
+T {1.18 kohm, puts the quiescent tail near 0.31 V cold} 1940 300 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 -300 0 0 {name=M12 l=0.5u w=8u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 -330 0 1 {name=l61 lab=VDD}
 C {lab_pin.sym} 2380 -300 0 0 {name=l62 lab=PB}

@@ -15,11 +15,11 @@ C {ipin.sym} 0 -120 0 0 {name=p8 lab=C0}
 C {iopin.sym} 0 -80 0 1 {name=p9 lab=VDD}
 C {iopin.sym} 0 -40 0 1 {name=p10 lab=VSS}
 T {FIXED CAPACITANCE} 120 -560 0 0 0.3 0.3 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -440 0 0 {name=C_fix1 model=cap_cmim w=9.95e-6 l=9.95e-6 m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 200 -440 0 0 {name=C_fix1 model=cap_cmim w=9.5e-6 l=9.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -470 0 1 {name=l1 lab=OUTP}
 C {lab_pin.sym} 200 -410 0 1 {name=l2 lab=OUTN}
-T {9.95u square, 150 fF: with C_fix2 sets C(coarse 0, fine 0), trimmed last} 280 -450 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=C_fix2 model=cap_cmim w=9.95e-6 l=9.95e-6 m=1 spiceprefix=X}
+T {9.5u square, 137 fF: with C_fix2 sets the top of the band, trimmed with the drawn blocks} 280 -450 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 200 -300 0 0 {name=C_fix2 model=cap_cmim w=9.5e-6 l=9.5e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 200 -330 0 1 {name=l3 lab=OUTN}
 C {lab_pin.sym} 200 -270 0 1 {name=l4 lab=OUTP}
 T {matched to C_fix1, reversed so each side sees one bottom plate} 280 -310 0 0 0.2 0.2 {}
