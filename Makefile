@@ -21,9 +21,11 @@ netlists: $(NETLISTS)
 stress: build/bench/stress.spice
 
 # A drawn block's probes name the nets and devices of its merged extracted netlist,
-# which is the one that signoff/dco.toml simulates.
-build/bench/stress.spice: bench/stress_probes.py bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS) $(MERGED)
-	$(PYTHON) bench/stress_probes.py $@ bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS) $(MERGED)
+# where signoff/dco.toml simulates that one.
+DCO_DRAWN := build/merged/core.spice build/merged/tail_dac.spice
+
+build/bench/stress.spice: bench/stress_probes.py bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS) $(DCO_DRAWN)
+	$(PYTHON) bench/stress_probes.py $@ bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS) $(DCO_DRAWN)
 
 # XSCHEM NETLISTS
 # xschem writes bus ports comma-separated and bus nets with brackets, so both are

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = ["dco", "core", "tail_dac", "fine_array"]
 
 # SOURCE OF EACH BENCH'S NETLISTS
-DRAWN = "extracted core, tail DAC and fine array; other blocks schematic"
+DRAWN = "extracted core and tail DAC; other blocks schematic"
 SOURCE = {
     "trip": "schematic",
     "fine_dnl": "extracted fine array",
