@@ -10,10 +10,14 @@ tune the tank, and an amplitude search raises the DAC code after enable until
 the swing crosses a detector threshold. Two inverter buffers drive the
 divider.
 
-Every figure here comes from the schematic netlists (xschem leaf cells, the
-SPICE level above, the lumped coil and estimated wire loads). No block is
-drawn yet, so no figure comes from an extracted layout, and the Python model
-is not built yet.
+The core pair, the tail DAC and the fine array are drawn in Magic. Every
+whole-DCO figure here comes from the extracted netlists of the core and tail
+DAC (capacitance to substrate and between nets, with the fingers of each
+device joined) and the schematic netlists of the other blocks (xschem leaf
+cells, the SPICE level above, the lumped coil and estimated wire loads). The
+fine array enters as its schematic with the wiring load of its extracted
+layout, and its fine step is also judged on the extracted array. Figures of the trip testbench
+come from the schematics alone. The Python model is not built yet.
 
 Pins
 ----
@@ -38,7 +42,7 @@ Pins
      - 20 uA reference current into the pin
    * - VTH
      - in
-     - detector threshold voltage, 0.745 V
+     - detector threshold voltage, 0.732 V
    * - C5 to C0
      - in
      - coarse code, binary; C5 to C3 also step the DAC unit current
@@ -89,8 +93,11 @@ CLK, EN, ABOVE and D3 to D0.
 Operation
 ---------
 
-While EN is low, the bias block holds PB at VDD and NB, VG and IREF at VSS, so
-no current flows except leakage. When EN rises, VG charges the core gates, and
+While EN is low, the bias block holds PB at VDD and NB, VG and IREF at VSS,
+each buffer parks its output low through a footer and an input pull-up, and a
+footer opens the comparator's last path to VSS. The DCO then draws leakage
+only, with the search clock running. The detector's divider still draws 3 uA
+from VTH. When EN rises, VG charges the core gates, and
 NB is held at VSS until a delayed copy of VG shows that the gates are up. The
 DAC then starts at code 8, which starts the oscillator from noise and settles
 below the 0.8 Vpp window at every corner.
@@ -99,7 +106,7 @@ The search logic holds code 8 for six clocks after its two-flop enable
 synchroniser, then raises the code by one at each rising clock edge. The
 comparator judges the swing at each falling edge. The search ends with done
 high at the first code that reads above the threshold, or with done and sat
-high at code 15. The threshold sits near 0.85 Vpp, so the search lands the
+high at code 15. The threshold sits near 0.83 Vpp, so the search lands the
 swing within 0.8 to 1.0 Vpp.
 
 The DAC unit current follows C5 to C3, one step per eighth of the band, so the
@@ -136,7 +143,7 @@ Conditions
      - 1.32
      - 85
 
-The benches drive IREF with 20 uA, VTH with 0.745 V through 1 kohm, and CLK
+The benches drive IREF with 20 uA, VTH with 0.732 V through 1 kohm, and CLK
 at 25 MHz through 200 ohm with 100 ps edges. EN has 100 ps edges through
 200 ohm, and D3 to D0 come from kit buffer cells (sg13g2_buf_2). A seeded
 current noise of about 1 mV equivalent on the tank starts the oscillation.
@@ -149,7 +156,9 @@ The figures below are the least and greatest values over the corners, codes
 and samples of each row in the sign-off run named in the README (results
 section). The README table gives the worst case and where it occurs.
 
-.. list-table:: Characteristics over the corners (schematic)
+.. characteristics: written by doc/tables.py
+
+.. list-table:: Characteristics over the corners
    :header-rows: 1
 
    * - Parameter
@@ -157,157 +166,204 @@ section). The README table gives the worst case and where it occurs.
      - Greatest
      - Unit
      - Limit
+     - Netlists
    * - Output frequency after the search, coarse 32, fine 32
-     - 2.4124
-     - 2.4124
+     - 2.3922
+     - 2.3922
      - GHz
-     - at least 2.3, at most 2.6
+     - at least 2.3, at most 2.6 GHz
+     - extracted core and tail DAC; other blocks schematic
    * - Buffer output swing into 20 fF after the search, share of the supply
-     - 102.47
-     - 110.17
+     - 102.23
+     - 109.55
      - %
-     - at least 90
+     - at least 90 %
+     - extracted core and tail DAC; other blocks schematic
    * - Lowest frequency, all banks on (transient)
-     - 2.0658
-     - 2.2657
+     - 2.0536
+     - 2.2469
      - GHz
-     - at most 2.3
+     - at most 2.3 GHz
+     - extracted core and tail DAC; other blocks schematic
    * - Highest frequency, all banks off (transient)
-     - 2.6814
-     - 2.9026
+     - 2.6569
+     - 2.8668
      - GHz
-     - at least 2.6
+     - at least 2.6 GHz
+     - extracted core and tail DAC; other blocks schematic
    * - Largest fine step at the top of the band, from AC capacitance
-     - 398.5
-     - 400.55
+     - 375.37
+     - 389.15
      - kHz
-     - at most 500
+     - at most 500 kHz
+     - extracted core and tail DAC; other blocks schematic
    * - Fine range over the largest coarse step, from AC capacitance
-     - 1.7239
-     - 1.7573
+     - 1.7065
+     - 1.7745
      - LSB
-     - at least 1.5
+     - at least 1.5 LSB
+     - extracted core and tail DAC; other blocks schematic
    * - Fine-bank DNL magnitude without trim, fixed-seed mismatch
-     - 0.013442
-     - 0.03028
+     - 0.013846
+     - 0.02261
      - LSB
-     - at most 0.5
+     - at most 0.5 LSB
+     - schematic fine array
    * - Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance
-     - 91.324
-     - 148.42
+     - 87.284
+     - 126.15
      - ns
-     - at most 200
+     - at most 200 ns
+     - extracted core and tail DAC; other blocks schematic
    * - Settled differential swing at the start code
-     - 0.47835
-     - 0.76811
+     - 0.46588
+     - 0.74215
      - Vpp
-     - at most 0.8
+     - at most 0.8 Vpp
+     - extracted core and tail DAC; other blocks schematic
    * - Differential swing after the search
-     - 0.90388
-     - 0.98105
+     - 0.89056
+     - 0.99313
      - Vpp
-     - at least 0.8, at most 1
+     - at least 0.8, at most 1 Vpp
+     - extracted core and tail DAC; other blocks schematic
    * - Differential swing after the search, fixed-seed mismatch
-     - 0.91611
-     - 0.95176
+     - 0.87279
+     - 0.91935
      - Vpp
-     - at least 0.8, at most 1
-   * - Largest \|Vgs\|, \|Vgd\|, \|Vgb\| or \|Vds\| of any device from enable to the end of the search
-     - 1.2173
-     - 1.4279
+     - at least 0.8, at most 1 Vpp
+     - extracted core and tail DAC; other blocks schematic
+   * - Largest |Vgs|, |Vgd|, |Vgb| or |Vds| of any device from enable to the end of the search
+     - 1.1921
+     - 1.4359
      - V
-     - at most 1.5
+     - at most 1.5 V
+     - extracted core and tail DAC; other blocks schematic
    * - Enable to the end of the search
-     - 395.08
-     - 555.08
+     - 395.07
+     - 555.07
      - ns
-     - at most 1000
+     - at most 1000 ns
+     - extracted core and tail DAC; other blocks schematic
    * - Tail DAC Vds beyond Vdsat from enable, full-scale code, lowest tank impedance, minimum over the run
-     - 125.3
-     - 125.3
+     - 147.24
+     - 147.24
      - mV
-     - at least 100
+     - at least 100 mV
+     - extracted core and tail DAC; other blocks schematic
    * - Total power after the search, coarse 32, buffer included
-     - 5.5074
-     - 5.5074
+     - 5.6942
+     - 5.6942
      - mW
-     - at most 6
-   * - Frequency pushing magnitude at coarse 32, stretch
-     - 10.454
-     - 47.673
-     - MHz/V
-     - at most 20
-   * - Differential swing at which the comparator trips, detector and comparator through the tank impedance
-     - 0.84419
-     - 0.85505
+     - at most 6 mW
+     - extracted core and tail DAC; other blocks schematic
+   * - Differential swing at which the comparator trips, real bias and buffers, through the tank impedance
+     - 0.82444
+     - 0.82817
      - Vpp
-     - at least 0.8075, at most 0.8925
-   * - Trip swing under fixed-seed mismatch, mean within the window at 3 sigma
-     - 0.81475
-     - 0.88506
+     - at least 0.812, at most 0.843 Vpp
+     - schematic
+   * - Trip swing under fixed-seed mismatch, mean and 3 sigma within the window that lands inside 0.8 to 1.0 Vpp
+     - 0.81326
+     - 0.84147
      - Vpp
-     - at least 0.8075, at most 0.8925
+     - at least 0.8, at most 0.855 Vpp
+     - schematic
    * - Envelope settling to within 2% after a DAC code step
-     - 5.0959
-     - 5.5555
+     - 4.6199
+     - 5.4909
      - ns
-     - at most 10
+     - at most 10 ns
+     - extracted core and tail DAC; other blocks schematic
    * - Envelope overshoot after a DAC code step
-     - 0.10195
-     - 3.2159
+     - 0.12594
+     - 1.5363
      - %
-     - at most 5
+     - at most 5 %
+     - extracted core and tail DAC; other blocks schematic
    * - Swing at the judging edge against the settled swing after a DAC code step
-     - 0.012456
-     - 0.049256
+     - 1.1605e-05
+     - 0.11523
      - %
-     - at most 0.5
+     - at most 0.5 %
+     - extracted core and tail DAC; other blocks schematic
    * - Largest device voltage through a direct band change after the search, coarse 63 to 0
-     - 1.4213
-     - 1.4213
+     - 1.4327
+     - 1.4327
      - V
-     - at most 1.5
+     - at most 1.5 V
+     - extracted core and tail DAC; other blocks schematic
    * - Largest device voltage through a band change across two quarter boundaries, coarse 15 to 32
-     - 1.4729
-     - 1.4729
+     - 1.4788
+     - 1.4788
      - V
-     - at most 1.5
+     - at most 1.5 V
+     - extracted core and tail DAC; other blocks schematic
    * - Differential swing after the search at the low-current end of each coarse quarter
-     - 0.87526
-     - 0.90426
+     - 0.85718
+     - 0.88845
      - Vpp
-     - at least 0.8, at most 1
+     - at least 0.8, at most 1 Vpp
+     - extracted core and tail DAC; other blocks schematic
    * - Search ended by the comparator, not by running out of codes, low-current end of each coarse quarter
      - 0
      - 0
      - count
      - at most 0
+     - extracted core and tail DAC; other blocks schematic
    * - Enable to 0.4 Vpp differential at the start code, low-current end of each coarse eighth
-     - 128.95
-     - 175.21
+     - 112.47
+     - 150.64
      - ns
-     - at most 200
+     - at most 200 ns
+     - extracted core and tail DAC; other blocks schematic
    * - Settled differential swing at the start code, high-current end of each coarse eighth
-     - 0.73514
-     - 0.7739
+     - 0.70458
+     - 0.74997
      - Vpp
-     - at most 0.8
+     - at most 0.8 Vpp
+     - extracted core and tail DAC; other blocks schematic
+   * - Current into the VDD pin with EN low and the search clock running
+     - 0.064502
+     - 0.24264
+     - uA
+     - at most 10 uA
+     - extracted core and tail DAC; other blocks schematic
+   * - Current into the VDD pin with EN low and the search clock running, fast and hot
+     - 7.5026
+     - 7.5026
+     - uA
+     - at most 100 uA
+     - extracted core and tail DAC; other blocks schematic
+   * - Differential swing after the search, trip 3 sigma high, where the code below the landing lies nearest to it
+     - 0.96287
+     - 0.96287
+     - Vpp
+     - at least 0.8, at most 1 Vpp
+     - extracted core and tail DAC; other blocks schematic
+   * - Differential swing after the search, trip 3 sigma low, where the landing code lies nearest to it
+     - 0.93769
+     - 0.93769
+     - Vpp
+     - at least 0.8, at most 1 Vpp
+     - extracted core and tail DAC; other blocks schematic
+
+.. end of characteristics
 
 Small margins
 -------------
 
-Several rows are met with little to spare, and the drawn and extracted
-blocks may move them:
+These rows are met with little to spare in the sign-off run named in the
+README:
 
-- Start swing at code 8 at ff_hot, 0.774 Vpp against 0.8 Vpp, at the first
-  code of the eighths with the most current.
-- Tail DAC margin at ss_cold, 125 mV against 100 mV, set in the first
-  nanoseconds after NB is released.
+- Swing after the search at ff_hot, coarse 16, 0.993 Vpp against 1.0 Vpp.
 - Stress through a band change from coarse 15 to 32 at ff_hot without a new
-  search, 1.473 V against 1.5 V.
-- Start swing at the last code of an eighth at ss_cold, 0.42 Vpp (startup
-  bench at coarse 39, 47, 55 and 63, schematic of commit 2652888) against the
-  0.4 Vpp mark that the startup row times.
+  search, 1.479 V against 1.5 V, and 1.436 V in the search at ff_hot.
+- Highest frequency at ss_cold, 2.657 GHz against 2.60 GHz, and lowest at
+  ff_hot, 2.247 GHz against 2.30 GHz.
+- Tail DAC margin at the crossing of ss devices, 1.08 V, 85 C and bcs
+  passives, 86 mV against 100 mV once NB is released (design note "Tail margin
+  at the crossings"); at ss_cold it is 147 mV.
 
 Benches
 -------
@@ -332,21 +388,25 @@ Benches
    * - pushing
      - frequency change with VDD at coarse 32
    * - trip
-     - swing at which the comparator trips, through the tank impedance
+     - swing at which the comparator trips, by successive approximation, with the real bias block and buffers, through the tank impedance
+   * - idle
+     - current into the VDD pin with EN low and the search clock running
    * - step
      - envelope settling, overshoot and judging-edge error after one code step
    * - retune
      - stress and swing through a coarse change after the search
 
-The README gives the CPU time of one run of each bench.
+The re-enable bench (reenable, EN low for 100 ns after a finished search,
+then high again) runs outside CI, at ss_cold and ff_hot, and its record is
+the design note "Re-enable after a finished search". The README gives the CPU
+time of the benches.
 
 Not yet built
 -------------
 
 The Python model (frequency against code, and the phase-noise estimate from
 the impulse sensitivity function and .noise), the self-checking logic bench,
-the reset test and the OpenROAD run of the search logic, the drawn core, tail
-DAC and fine array, and the four planted faults are not built yet. Phase noise
-is therefore not estimated, and every figure above comes from the schematic.
-Frequency pushing, a stretch row, reaches 47.7 MHz/V at ss_cold against
-20 MHz/V.
+the reset test and the OpenROAD run of the search logic, a planted circuit
+fault that moves a figure of the model and a planted fault in the search logic
+are not built yet. Phase noise is therefore not estimated. Frequency pushing,
+a stretch row, misses its 20 MHz/V (README, results section).

@@ -14,7 +14,7 @@ CONFIGS = ["dco", "core", "tail_dac", "fine_array"]
 DRAWN = "extracted core and tail DAC; other blocks schematic"
 SOURCE = {
     "trip": "schematic",
-    "fine_dnl": "extracted fine array",
+    "fine_dnl": "schematic fine array",
     "model": "model",
     "logic": "logic",
     "flow": "flow",
@@ -76,7 +76,7 @@ def status(row, item):
     stretch = " (stretch)" if row.get("stretch") else ""
     if item["status"] == "pass":
         return "met" + stretch
-    if "not built" in item["text"] or "no figure" in item["text"] or "not measured" in item["text"]:
+    if "no [[bench]]" in item["text"] or "not built" in item["text"]:
         return "not built yet" + stretch
     return "missed" + stretch
 

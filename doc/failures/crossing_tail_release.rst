@@ -28,6 +28,10 @@ Attempts, each on the same bench and corners:
    is only 0.407 Vpp there and the 0.4 Vpp crossing moves far with a small
    delay. Dropped.
 
+3. On top of 1, R2 raised by 8% to lift the quiescent tail by about 25 mV.
+   Its tail and start-up runs ran at low priority beside a CI run and hit
+   their time-out, so this attempt is not judged yet.
+
 At 85 C the tail also leaks to 0 V while EN is low. The bench's minimum at the
 hot crossings (-125 mV) therefore falls before NB is released, with no DAC
 current. The margin at ss, bcs, 85 C stays open, with 86 mV as its best

@@ -15,4 +15,7 @@ The second enable now gets the same seeded imbalance (bench/imbalance.py
 writes it with the second enable's time as its delay), as the start-up rows
 define. The case is kept as rows of the recorded-run configuration
 (reenable_startup, reenable_search and reenable_swing at ss_cold and ff_hot),
-and the record "Re-enable after a finished search" holds the run.
+and the record "Re-enable after a finished search" holds the run. With the
+seeded imbalance at both enables, ss_cold gave 129 and 125 ns to 0.4 Vpp and
+ff_hot 97 and 95 ns, and both searches ended on the same swing (0.895 Vpp at
+ss_cold, 0.982 Vpp at ff_hot).

@@ -9,8 +9,11 @@ voltage peaks. A 4-bit binary current DAC sets the tail current, with a unit
 that steps with the coarse eighth C[5:3]. A 6-bit binary coarse bank and a
 63-unit thermometer fine array tune the tank, and a search in SystemVerilog
 raises the DAC code one step per 25 MHz clock until a peak detector and a
-clocked comparator report the swing above 0.85 Vpp. Two AC-coupled inverter
-buffers drive the divider.
+clocked comparator report the swing above about 0.83 Vpp. Two AC-coupled
+inverter buffers drive the divider. The core pair, the tail DAC with its
+capacitor and the fine array are drawn in Magic. The whole-DCO rows are judged
+on the extracted core and tail DAC, and the fine array's own rows on its
+extracted netlist.
 
 ```
                   VDD (centre tap)
@@ -30,95 +33,132 @@ buffers drive the divider.
 
 ## Results
 
-Figures from `signoff run signoff/dco.toml` on a clean clone of commit c42fe5c,
-every figure from the schematic netlists (no block is drawn yet). Worst is the
-figure closest to or beyond its limit over the corners, codes and samples that
-the row names.
+Figures from `make test` on a clean clone of commit 9e91557 (.ci/run, 2026-12-22), the
+sign-off of the three drawn blocks and of the whole DCO. Worst is the figure
+closest to or beyond its limit over the corners, codes and samples that the
+row names. The Netlists column says what each row simulated: the whole-DCO
+benches use the extracted netlists of the core and tail DAC (capacitance to
+substrate and between nets, with the fingers of each device joined again by
+layout/merge.py) and the schematic netlists of the other blocks. The fine
+array enters them as its schematic with the 107 fF a side of wiring that its
+extraction gives, because its extracted netlist doubled the CPU time of every
+whole-DCO transient. No figure comes from the Python model, which is not
+built yet.
 
-| Row | Limit | Worst | At | Status |
-|---|---|---|---|---|
-| Output frequency after the search, coarse 32, fine 32 | at least 2.3, at most 2.6 GHz | 2.4124 GHz | tt coarse=32 | met |
-| Buffer output swing into 20 fF after the search, share of the supply | at least 90 % | 102.47 % | ff_hot coarse=48 | met |
-| Lowest frequency, all banks on (transient) | at most 2.3 GHz | 2.2657 GHz | ff_hot | met |
-| Highest frequency, all banks off (transient) | at least 2.6 GHz | 2.6814 GHz | ss_cold | met |
-| Largest fine step at the top of the band, from AC capacitance | at most 500 kHz | 400.55 kHz | tt | met |
-| Fine range over the largest coarse step, from AC capacitance | at least 1.5 LSB | 1.7239 LSB | ff_hot | met |
-| Fine-bank DNL magnitude without trim, fixed-seed mismatch | at most 0.5 LSB | 0.03028 LSB | tt sample 11 | met |
-| Phase noise at 1 MHz offset, model estimate from ISF and .noise | at most -112 dBc/Hz | not built yet |  | not measured |
-| Phase noise at 1 MHz offset at typical, stretch | at most -118 dBc/Hz | not built yet |  | not measured (stretch) |
-| Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance | at most 200 ns | 148.42 ns | ss_cold coarse=48 | met |
-| Settled differential swing at the start code | at most 0.8 Vpp | 0.76811 Vpp | ff_hot coarse=48 | met |
-| Differential swing after the search | at least 0.8, at most 1 Vpp | 0.98105 Vpp | tt coarse=48 | met |
-| Differential swing after the search, fixed-seed mismatch | at least 0.8, at most 1 Vpp | 0.95176 Vpp | tt coarse=32 sample 4 | met |
-| Largest \|Vgs\|, \|Vgd\|, \|Vgb\| or \|Vds\| of any device from enable to the end of the search | at most 1.5 V | 1.4279 V | ff_hot coarse=48 | met |
-| Enable to the end of the search | at most 1000 ns | 555.08 ns | ss_cold coarse=16 | met |
-| Tail DAC Vds beyond Vdsat from enable, full-scale code, lowest tank impedance, minimum over the run | at least 100 mV | 125.3 mV | ss_cold | met |
-| Total power after the search, coarse 32, buffer included | at most 6 mW | 5.5074 mW | tt coarse=32 | met |
-| Frequency pushing magnitude at coarse 32, stretch | at most 20 MHz/V | 47.673 MHz/V | ss_cold | missed (stretch) |
-| Largest model frequency error against transistor transients | at most 0.5 % | not built yet |  | not measured |
-| Self-checking search bench, Icarus | at most 0 | not built yet |  | not measured |
-| Outputs unknown after reset, Icarus | at most 0 | not built yet |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | not built yet |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | not built yet |  | not measured |
-| Routing and DRC violations of the routed logic | at most 0 | not built yet |  | not measured |
-| Differential swing at which the comparator trips, detector and comparator through the tank impedance | at least 0.8075, at most 0.8925 Vpp | 0.84419 Vpp | ff_hot | met |
-| Trip swing under fixed-seed mismatch, mean within the window at 3 sigma | at least 0.8075, at most 0.8925 Vpp | 0.81475 Vpp | tt, 3sigma of 30 samples | met |
-| Envelope settling to within 2% after a DAC code step | at most 10 ns | 5.5555 ns | ff_hot coarse=16 step=8 | met |
-| Envelope overshoot after a DAC code step | at most 5 % | 3.2159 % | ff_hot coarse=0 step=11 | met |
-| Swing at the judging edge against the settled swing after a DAC code step | at most 0.5 % | 0.049256 % | ff_hot coarse=16 step=8 | met |
-| Largest device voltage through a direct band change after the search, coarse 63 to 0 | at most 1.5 V | 1.4213 V | ff_hot from=63 to=0 | met |
-| Largest device voltage through a band change across two quarter boundaries, coarse 15 to 32 | at most 1.5 V | 1.4729 V | ff_hot from=15 to=32 | met |
-| Differential swing after the search at the low-current end of each coarse quarter | at least 0.8, at most 1 Vpp | 0.87526 Vpp | ss_cold coarse=47 | met |
-| Search ended by the comparator, not by running out of codes, low-current end of each coarse quarter | at most 0 | 0 | ss_cold coarse=15 | met |
-| Enable to 0.4 Vpp differential at the start code, low-current end of each coarse eighth | at most 200 ns | 175.21 ns | ss_cold coarse=39 | met |
-| Settled differential swing at the start code, high-current end of each coarse eighth | at most 0.8 Vpp | 0.7739 Vpp | ff_hot coarse=56 | met |
+<!-- results: written by doc/tables.py -->
+| Configuration | Row | Limit | Worst | At | Netlists | Status |
+|---|---|---|---|---|---|---|
+| dco | Output frequency after the search, coarse 32, fine 32 | at least 2.3, at most 2.6 GHz | 2.3922 GHz | tt coarse=32 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Buffer output swing into 20 fF after the search, share of the supply | at least 90 % | 102.23 % | ff_hot coarse=48 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Lowest frequency, all banks on (transient) | at most 2.3 GHz | 2.2469 GHz | ff_hot | extracted core and tail DAC; other blocks schematic | met |
+| dco | Highest frequency, all banks off (transient) | at least 2.6 GHz | 2.6569 GHz | ss_cold | extracted core and tail DAC; other blocks schematic | met |
+| dco | Largest fine step at the top of the band, from AC capacitance | at most 500 kHz | 389.15 kHz | ss_cold | extracted core and tail DAC; other blocks schematic | met |
+| dco | Fine range over the largest coarse step, from AC capacitance | at least 1.5 LSB | 1.7065 LSB | ff_hot | extracted core and tail DAC; other blocks schematic | met |
+| dco | Fine-bank DNL magnitude without trim, fixed-seed mismatch | at most 0.5 LSB | 0.02261 LSB | tt sample 11 | schematic fine array | met |
+| dco | Phase noise at 1 MHz offset, model estimate from ISF and .noise | at most -112 dBc/Hz | none |  | model | not built yet |
+| dco | Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance | at most 200 ns | 126.15 ns | ss_cold coarse=48 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Settled differential swing at the start code | at most 0.8 Vpp | 0.74215 Vpp | ff_hot coarse=48 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Differential swing after the search | at least 0.8, at most 1 Vpp | 0.99313 Vpp | ff_hot coarse=16 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Differential swing after the search, fixed-seed mismatch | at least 0.8, at most 1 Vpp | 0.87279 Vpp | tt coarse=32 sample 3 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Largest \|Vgs\|, \|Vgd\|, \|Vgb\| or \|Vds\| of any device from enable to the end of the search | at most 1.5 V | 1.4359 V | ff_hot coarse=16 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Enable to the end of the search | at most 1000 ns | 555.07 ns | ss_cold coarse=16 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Tail DAC Vds beyond Vdsat from enable, full-scale code, lowest tank impedance, minimum over the run | at least 100 mV | 147.24 mV | ss_cold | extracted core and tail DAC; other blocks schematic | met |
+| dco | Total power after the search, coarse 32, buffer included | at most 6 mW | 5.6942 mW | tt coarse=32 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Largest model frequency error against transistor transients | at most 0.5 % | none |  | model | not built yet |
+| dco | Self-checking search bench, Icarus | at most 0 | none |  | logic | not built yet |
+| dco | Outputs unknown after reset, Icarus | at most 0 | none |  | logic | not built yet |
+| dco | Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | none |  | flow | not built yet |
+| dco | Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | none |  | flow | not built yet |
+| dco | Routing and DRC violations of the routed logic | at most 0 | none |  | flow | not built yet |
+| dco | Differential swing at which the comparator trips, real bias and buffers, through the tank impedance | at least 0.812, at most 0.843 Vpp | 0.82444 Vpp | ss_cold | schematic | met |
+| dco | Trip swing under fixed-seed mismatch, mean and 3 sigma within the window that lands inside 0.8 to 1.0 Vpp | at least 0.8, at most 0.855 Vpp | 0.81326 Vpp | tt, 3sigma of 30 samples | schematic | met |
+| dco | Envelope settling to within 2% after a DAC code step | at most 10 ns | 5.4909 ns | ff_hot coarse=16 step=8 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Envelope overshoot after a DAC code step | at most 5 % | 1.5363 % | ff_hot coarse=0 step=11 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Swing at the judging edge against the settled swing after a DAC code step | at most 0.5 % | 0.11523 % | ff_hot coarse=0 step=11 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Largest device voltage through a direct band change after the search, coarse 63 to 0 | at most 1.5 V | 1.4327 V | ff_hot from=63 to=0 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Largest device voltage through a band change across two quarter boundaries, coarse 15 to 32 | at most 1.5 V | 1.4788 V | ff_hot from=15 to=32 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Differential swing after the search at the low-current end of each coarse quarter | at least 0.8, at most 1 Vpp | 0.85718 Vpp | ss_cold coarse=47 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Search ended by the comparator, not by running out of codes, low-current end of each coarse quarter | at most 0 | 0 | ss_cold coarse=15 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Enable to 0.4 Vpp differential at the start code, low-current end of each coarse eighth | at most 200 ns | 150.64 ns | ss_cold coarse=39 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Settled differential swing at the start code, high-current end of each coarse eighth | at most 0.8 Vpp | 0.74997 Vpp | ff_hot coarse=56 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Current into the VDD pin with EN low and the search clock running | at most 10 uA | 0.24264 uA | tt | extracted core and tail DAC; other blocks schematic | met |
+| dco | Current into the VDD pin with EN low and the search clock running, fast and hot | at most 100 uA | 7.5026 uA | ff_hot | extracted core and tail DAC; other blocks schematic | met |
+| dco | Differential swing after the search, trip 3 sigma high, where the code below the landing lies nearest to it | at least 0.8, at most 1 Vpp | 0.96287 Vpp | ff_hot coarse=31 vth=0.745 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Differential swing after the search, trip 3 sigma low, where the landing code lies nearest to it | at least 0.8, at most 1 Vpp | 0.93769 Vpp | ff_hot coarse=23 vth=0.719 | extracted core and tail DAC; other blocks schematic | met |
+| core | Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance, extracted core | at most 200 ns | 153.34 ns | ss_cold coarse=39 | extracted core | met |
+| tail_dac | Tail DAC Vds beyond Vdsat at 1.08 V, slow and cold, extracted DAC and tail capacitor | at least 100 mV | 146.71 mV | ss_cold | extracted tail DAC | met |
+| fine_array | Largest fine step per LSB, from the extracted fine array's AC capacitance | at most 500 kHz | 364.03 kHz | ss_cold | extracted fine array | met |
+<!-- end of results -->
 
-### CPU time of each bench
+The stretch rows are printed and gate nothing: frequency pushing reaches
+36.4 MHz/V at ss_cold against 20 MHz/V, and phase noise is not estimated yet.
 
-One run of each bench at one corner, single-threaded ngspice, on the design
-of commit c2e69c3, which differs from the one above only in the NB series
-resistor (200 ohm rather than 1 kohm). The search ran alone on the machine,
-and the others ran up to nine at a time on eight cores, which adds a few
-percent. With 1 kohm the retune run took about 20 CPU-minutes.
+## Drawn blocks
 
-| Bench | Run | CPU time |
+| Block | Layout | Matching | Own rows |
+|---|---|---|---|
+| core | layout/core.tcl, doc/core_layout.png | pair interdigitated about one centroid, coupling capacitors and gate resistors mirrored, dummy fingers | start-up at coarse 39 on the extracted core |
+| tail_dac | layout/tail_dac.tcl, doc/tail_dac_layout.png | binary units in one common-centroid array with dummies, 10 pF tail capacitor | tail headroom at ss_cold on the extracted DAC |
+| fine_array | layout/fine_array.tcl, doc/fine_array_layout.png | 63 units in a thermometer order that cancels a linear gradient, ring of dummy units | fine step from the extracted array |
+
+Each block has its own configuration (signoff/core.toml, signoff/tail_dac.toml,
+signoff/fine_array.toml) with zero DRC errors, an LVS match and its row. Two
+planted faults guard these parts: a missing via in the core's gate strap,
+which the core's LVS catches, and a short replica sink in the peak detector,
+which the trip row catches.
+
+## Design runs outside CI
+
+Three make targets run what is too long for CI and write their results,
+failures included, to doc/:
+
+| Target | Runs | Record |
 |---|---|---|
-| search | tt, coarse 32 | 662 s |
-| startup | tt, coarse 16 | 248 s |
-| coverage | tt | 219 s |
-| fine_step | tt | 41 s |
-| fine_dnl | tt, per mismatch sample | 3 s |
-| tail | ss_cold | 191 s |
-| pushing | tt | 224 s |
-| trip | tt | 21 s |
-| step | ff_hot, coarse 0, code 8 to 9 | 266 s |
-| retune | ff_hot, coarse 63 to 0 | 911 s |
+| `make crossings` | each block's shortest bench at the crossings of supply, temperature and passive corners | "Runs at the crossings" |
+| `make worst CORNER=ss_bcs_hot` | whole-DCO start-up and search at the worst crossing | "Whole-DCO runs at the worst crossing" |
+| `make reenable` | EN low for 100 ns after a finished search, then the search again, at ss_cold and ff_hot | "Re-enable after a finished search" |
 
-The search takes 11.0 CPU-minutes on one thread, against the 8 minutes aimed
-for. The design note "Whole-DCO transients too slow" gives the cause. The
-whole `make test` took 58 minutes on eight cores in the run above, against the
-30 minutes that CI aims at.
+The crossings showed a tail margin under 100 mV with slow devices and fast
+passives at 85 C. The design note "Tail margin at the crossings" gives the
+cause and the attempts, and signoff/pending lists the case. At that crossing
+the whole DCO starts in 105 ns at coarse 16, and the search lands on 0.874 Vpp
+(coarse 16) and 0.905 Vpp (coarse 48) with a largest device voltage of
+1.19 V. Each run judges every row of its bench at the run's own corner and
+coarse code, so function_tt, which the specification sets at coarse 32 and
+typical, reads as missed at coarse 16 (2.66 GHz) in that record.
 
 ## Running it
 
-The project needs the `signoff` command (the project's sign-off, on PATH), and
-ngspice 45 with d_cosim and Icarus Verilog, xschem, Icarus Verilog and the IHP
-SG13G2 kit under `PDK_ROOT`. Only a last line of `SIGNOFF PASS` from
-`signoff run` is signed off; `SIGNOFF OPEN` means that every failing item is on
-the list of open items in `signoff/pending`.
+The project needs the `signoff` command (the project's sign-off, on PATH),
+ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, a Python with
+KLayout's module in `PYTHON_EXE`, and the IHP SG13G2 kit under `PDK_ROOT`.
+Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
+`SIGNOFF OPEN` means that every failing item is on the list of open items in
+`signoff/pending`.
 
 Set up a fresh machine and run the main job (the amplitude search at typical,
 coarse 32, with its figures printed):
 
     python3 -m pip install numpy pytest && make sim
 
-Run the tests (unit tests, the whole sign-off, then the open items):
+Run the tests (unit tests, the sign-off of every configuration in signoff/,
+then the open items):
 
     make test
 
 `.ci/run` installs what the tests use and calls `make test`. `make` alone
-builds the netlists, the compiled search logic and the stress probes into
-`build/`, which is never committed.
+builds the netlists, the layouts with their extracted and merged netlists, the
+compiled search logic and the stress probes into `build/`, which is never
+committed. `make pictures` draws the layout pictures in doc/.
+
+The clean-clone run of `.ci/run` named in the results section took 43 minutes
+(2593 s) on eight cores of this machine, with nothing else running for most
+of it. This machine is about 2.5 times as fast as the one that landed the
+previous design (23 minutes here against 58 there), so the same run may take
+about 110 minutes there, over the 90 minutes aimed for and close to the
+120 minutes past which CI refuses a run. The whole-DCO search (about 6 CPU
+minutes a run, 37 runs) and the two retune runs (about 15 CPU minutes each)
+take most of it.
 
 ## Files
 
@@ -126,8 +166,9 @@ builds the netlists, the compiled search logic and the stress probes into
 |---|---|
 | xschem/ | leaf cells (schematics and symbols) |
 | spice/ | the level above (`dco`) and the coil model |
+| layout/ | one Magic script per drawn block, and the GDS, merge and picture helpers |
 | rtl/ | the search logic |
-| bench/ | ngspice benches, their post scripts and the measurement code |
-| signoff/ | sign-off configuration, the locked limits and the open items |
-| tests/ | unit tests and their cases |
-| doc/ | the datasheet, design notes, the review table and one note per design failure |
+| bench/ | ngspice benches, their post scripts, the measurement code and the records of the runs outside CI |
+| signoff/ | sign-off configurations, the locked limits and the open items |
+| tests/ | unit tests, their cases and the planted faults |
+| doc/ | the datasheet, design notes, layout pictures, the review table and one note per design failure |
