@@ -318,8 +318,10 @@ present design.
      - 0.672
      - 0.806
 
-In the whole DCO, bench/startup.sp at ss_cold and coarse 48 gives 181.5 ns and
-0.477 Vpp.
+In the whole DCO, bench/startup.sp at ss_cold and coarse 48 gave 181.5 ns and
+0.477 Vpp with the 140 uA VG leg and all blocks from schematics. The
+clean-clone sign-off run of commit 9e91557 (280 uA VG leg, core and tail DAC
+extracted) gives 126 ns there, and 151 ns at coarse 39.
 
 .. list-table:: DAC margin (V), enable testbench, code 15, C5 C4 = 11, 3.6 pF
    :header-rows: 1
@@ -348,7 +350,8 @@ In the whole DCO, bench/startup.sp at ss_cold and coarse 48 gives 181.5 ns and
 At tt and ff_hot the tail sits near 15 mV while the DAC is off, so the whole-run
 minimum there is the instant of enable, before any DAC current flows. At
 ss_cold the tail starts near 0.36 V. In the whole DCO, bench/tail.sp at ss_cold
-gives 110.7 mV.
+gave 110.7 mV with all blocks from schematics and the 140 uA VG leg, and gives
+147 mV in the sign-off run of commit 9e91557 (core and tail DAC extracted).
 
 The bias block draws about 0.43 mW at tt including IREF, most of it in the VG
 leg. At code 15 and the middle of the band the supply current of core, DAC and
@@ -364,8 +367,9 @@ Open points
 - At 85 C the tail leaks to 0 V while EN is low, so the tail bench's minimum
   there falls before NB is released, with no DAC current flowing.
 - NB and VG settle in 100 to 150 ns, not 20 ns.
-- Start-up at ss_cold and coarse 48 takes 181.5 ns in the whole DCO, close to
-  the 200 ns limit.
+- Start-up at ss_cold and coarse 39 takes 151 ns in the whole DCO (sign-off
+  run of commit 9e91557), where the settled swing at code 8 is only about
+  0.41 Vpp, so the 0.4 Vpp crossing moves far with small changes.
 - In the block testbench, code 8 settles above 0.68 Vpp at the top and middle
   of the band when fast and hot (0.806 Vpp at coarse 48). In the whole DCO this
   falls by a quarter or more.
