@@ -7,6 +7,8 @@ CELLS := core tail_dac bias coarse_bank fine_array peak_det comparator buffer
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(wildcard layout/*.tcl)
 MERGED := $(LAYOUTS:layout/%.tcl=build/merged/%.spice)
+# the fine array's merged netlist with its wiring capacitors lumped (layout/lump.py)
+REDUCED := build/reduced/fine_array.spice
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
 .PHONY: all netlists layouts pictures rtl stress sim test unit signoff crossings worst reenable clean
@@ -22,7 +24,7 @@ stress: build/bench/stress.spice
 
 # A drawn block's probes name the nets and devices of its merged extracted netlist,
 # where signoff/dco.toml simulates that one.
-DCO_DRAWN := build/merged/core.spice build/merged/tail_dac.spice
+DCO_DRAWN := build/merged/core.spice build/merged/tail_dac.spice $(REDUCED)
 
 build/bench/stress.spice: bench/stress_probes.py bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS) $(DCO_DRAWN)
 	$(PYTHON) bench/stress_probes.py $@ bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS) $(DCO_DRAWN)
@@ -42,7 +44,7 @@ build/xschem/%.spice: xschem/%.sch xschem/flatten_buses.awk $(wildcard xschem/*.
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 
-layouts: $(LAYOUTS:layout/%.tcl=build/layout/%.gds) $(MERGED)
+layouts: $(LAYOUTS:layout/%.tcl=build/layout/%.gds) $(MERGED) $(REDUCED)
 
 build/layout/%.gds: layout/%.tcl layout/extblock.py
 	@mkdir -p build/layout
@@ -60,6 +62,11 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 
 build/merged/%.spice: build/extracted/%.spice layout/merge.py
 	$(PYTHON) layout/merge.py $< $@
+
+# The whole-DCO benches take the fine array with its 5,700 wiring capacitors
+# lumped into some 840, which signoff/dco.toml names as its extracted netlist.
+build/reduced/%.spice: build/merged/%.spice layout/lump.py
+	$(PYTHON) layout/lump.py $< $@
 
 # Pictures of the layouts for the datasheet, committed
 pictures: $(LAYOUTS:layout/%.tcl=doc/%_layout.png)

@@ -27,13 +27,10 @@ xbufp OUTP BUFP EN VDD VSS buffer
 xbufn OUTN BUFN EN VDD VSS buffer
 
 * WIRE LOADS BETWEEN BLOCKS
-* The drawn core and tail DAC bring their own wiring, TAIL included.
+* The drawn core, tail DAC and fine array bring their own wiring, TAIL included.
 * tank: bank and coil feed lines, about 300 um a side
 cw_outp OUTP VSS 150f
 cw_outn OUTN VSS 150f
-* fine array wiring on each tank node, from its extracted layout
-cw_fine_p OUTP VSS 107f
-cw_fine_n OUTN VSS 107f
 cw_tank OUTP OUTN 10f
 * bias lines to the DAC, core and detector
 cw_nb NB VSS 20f

@@ -28,11 +28,19 @@ Attempts, each on the same bench and corners:
    is only 0.407 Vpp there and the 0.4 Vpp crossing moves far with a small
    delay. Dropped.
 
-3. On top of 1, R2 raised by 8% to lift the quiescent tail by about 25 mV.
-   Its tail and start-up runs ran at low priority beside a CI run and hit
-   their time-out, so this attempt is not judged yet.
-
+3. On top of 1, R2 from 9 um to 9.7 um (8%), to lift VG and with it the
+   quiescent tail. Margin 99.9 mV at ss, bcs, 85 C once NB had passed half
+   its final value, 159 mV at ss_cold; start-up at coarse 39 142 ns at
+   ss_cold and 150 ns at ff, wcs, 85 C. But the swing at each DAC code rose
+   with it: at ff_hot, coarse 16, with VTH at 0.745 V (the trip at the high
+   end of its spread) the search landed on code 10 at 1.007 Vpp, over the
+   1.0 Vpp limit, where the kept design lands at 0.993 Vpp (signoff sim
+   signoff/dco.toml search --corner ff_hot --at coarse=16, both netlists).
+   Dropped.
 At 85 C the tail also leaks to 0 V while EN is low. The bench's minimum at the
 hot crossings (-125 mV) therefore falls before NB is released, with no DAC
-current. The margin at ss, bcs, 85 C stays open, with 86 mV as its best
-figure.
+current. After these three attempts the margin at ss, bcs, 85 C stays open in
+signoff/pending, with 86 mV as the figure of the design as kept. The
+specification sets the 100 mV at 1.08 V, slow and cold, where both crossings
+meet it (ss_cold_typ and ss, bcs, -40 C in the record "Runs at the
+crossings"); at ss, bcs, 85 C the DAC devices stay 86 mV beyond saturation.
