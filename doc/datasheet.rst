@@ -11,13 +11,14 @@ the swing crosses a detector threshold. Two inverter buffers drive the
 divider.
 
 The core pair, the tail DAC and the fine array are drawn in Magic. Every
-whole-DCO figure here comes from the extracted netlists of the core and tail
-DAC (capacitance to substrate and between nets, with the fingers of each
-device joined) and the schematic netlists of the other blocks (xschem leaf
-cells, the SPICE level above, the lumped coil and estimated wire loads). The
-fine array enters as its schematic with the wiring load of its extracted
-layout, and its fine step is also judged on the extracted array. Figures of the trip testbench
-come from the schematics alone. The Python model is not built yet.
+whole-DCO figure here comes from the extracted netlists of the core, tail DAC
+and fine array (capacitance to substrate and between nets, with the fingers of
+each device joined, and in the fine array the capacitors under 0.1 fF or to a
+stiff net lumped to VSS) and the schematic netlists of the other blocks (xschem
+leaf cells, the SPICE level above, the lumped coil and estimated wire loads).
+The fine step is also judged on the fine array's full extracted netlist in its
+own configuration. Figures of the trip testbench come from the schematics
+alone. The Python model is not built yet.
 
 Pins
 ----
@@ -168,95 +169,95 @@ section). The README table gives the worst case and where it occurs.
      - Limit
      - Netlists
    * - Output frequency after the search, coarse 32, fine 32
-     - 2.3922
-     - 2.3922
+     - 2.3918
+     - 2.3918
      - GHz
      - at least 2.3, at most 2.6 GHz
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Buffer output swing into 20 fF after the search, share of the supply
-     - 102.23
-     - 109.55
+     - 102.29
+     - 109.69
      - %
      - at least 90 %
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Lowest frequency, all banks on (transient)
-     - 2.0536
-     - 2.2469
+     - 2.0534
+     - 2.2468
      - GHz
      - at most 2.3 GHz
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Highest frequency, all banks off (transient)
-     - 2.6569
-     - 2.8668
+     - 2.6563
+     - 2.8662
      - GHz
      - at least 2.6 GHz
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Largest fine step at the top of the band, from AC capacitance
-     - 375.37
-     - 389.15
+     - 365.49
+     - 373.43
      - kHz
      - at most 500 kHz
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Fine range over the largest coarse step, from AC capacitance
-     - 1.7065
-     - 1.7745
+     - 1.659
+     - 1.7017
      - LSB
      - at least 1.5 LSB
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Fine-bank DNL magnitude without trim, fixed-seed mismatch
-     - 0.013846
-     - 0.02261
+     - 0.014384
+     - 0.028295
      - LSB
      - at most 0.5 LSB
-     - schematic fine array
+     - extracted fine array
    * - Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance
-     - 87.284
-     - 126.15
+     - 87.286
+     - 125.69
      - ns
      - at most 200 ns
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Settled differential swing at the start code
-     - 0.46588
-     - 0.74215
+     - 0.46727
+     - 0.74489
      - Vpp
      - at most 0.8 Vpp
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Differential swing after the search
-     - 0.89056
-     - 0.99313
+     - 0.86513
+     - 0.95663
      - Vpp
      - at least 0.8, at most 1 Vpp
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Differential swing after the search, fixed-seed mismatch
-     - 0.87279
-     - 0.91935
+     - 0.87534
+     - 0.922
      - Vpp
      - at least 0.8, at most 1 Vpp
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Largest |Vgs|, |Vgd|, |Vgb| or |Vds| of any device from enable to the end of the search
-     - 1.1921
-     - 1.4359
+     - 1.1918
+     - 1.4248
      - V
      - at most 1.5 V
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Enable to the end of the search
      - 395.07
-     - 555.07
+     - 555.08
      - ns
      - at most 1000 ns
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Tail DAC Vds beyond Vdsat from enable, full-scale code, lowest tank impedance, minimum over the run
-     - 147.24
-     - 147.24
+     - 147.23
+     - 147.23
      - mV
      - at least 100 mV
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Total power after the search, coarse 32, buffer included
-     - 5.6942
-     - 5.6942
+     - 5.6731
+     - 5.6731
      - mW
      - at most 6 mW
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Differential swing at which the comparator trips, real bias and buffers, through the tank impedance
      - 0.82444
      - 0.82817
@@ -270,83 +271,83 @@ section). The README table gives the worst case and where it occurs.
      - at least 0.8, at most 0.855 Vpp
      - schematic
    * - Envelope settling to within 2% after a DAC code step
-     - 4.6199
-     - 5.4909
+     - 4.6431
+     - 5.5098
      - ns
      - at most 10 ns
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Envelope overshoot after a DAC code step
-     - 0.12594
-     - 1.5363
+     - 0.14306
+     - 1.6571
      - %
      - at most 5 %
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Swing at the judging edge against the settled swing after a DAC code step
-     - 1.1605e-05
-     - 0.11523
+     - 0.0056042
+     - 0.083777
      - %
      - at most 0.5 %
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Largest device voltage through a direct band change after the search, coarse 63 to 0
-     - 1.4327
-     - 1.4327
+     - 1.4331
+     - 1.4331
      - V
      - at most 1.5 V
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Largest device voltage through a band change across two quarter boundaries, coarse 15 to 32
-     - 1.4788
-     - 1.4788
+     - 1.4802
+     - 1.4802
      - V
      - at most 1.5 V
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Differential swing after the search at the low-current end of each coarse quarter
-     - 0.85718
-     - 0.88845
+     - 0.85877
+     - 0.88999
      - Vpp
      - at least 0.8, at most 1 Vpp
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Search ended by the comparator, not by running out of codes, low-current end of each coarse quarter
      - 0
      - 0
      - count
      - at most 0
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Enable to 0.4 Vpp differential at the start code, low-current end of each coarse eighth
-     - 112.47
-     - 150.64
+     - 112.48
+     - 149.76
      - ns
      - at most 200 ns
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Settled differential swing at the start code, high-current end of each coarse eighth
-     - 0.70458
-     - 0.74997
+     - 0.70751
+     - 0.7527
      - Vpp
      - at most 0.8 Vpp
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Current into the VDD pin with EN low and the search clock running
-     - 0.064502
+     - 0.064503
      - 0.24264
      - uA
      - at most 10 uA
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Current into the VDD pin with EN low and the search clock running, fast and hot
      - 7.5026
      - 7.5026
      - uA
      - at most 100 uA
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Differential swing after the search, trip 3 sigma high, where the code below the landing lies nearest to it
-     - 0.96287
-     - 0.96287
+     - 0.96632
+     - 0.96632
      - Vpp
      - at least 0.8, at most 1 Vpp
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
    * - Differential swing after the search, trip 3 sigma low, where the landing code lies nearest to it
-     - 0.93769
-     - 0.93769
+     - 0.94109
+     - 0.94109
      - Vpp
      - at least 0.8, at most 1 Vpp
-     - extracted core and tail DAC; other blocks schematic
+     - extracted core, tail DAC and fine array; other blocks schematic
 
 .. end of characteristics
 

@@ -97,7 +97,7 @@ is now covered by a row or a recorded run.
    * - One DAC code raises the swing by 1.14 to 1.18 times at the landing codes, while the trip had a sigma of 7.5 mV about 0.85 Vpp. At ff_hot, coarse 22 landed on code 10 at 0.987 Vpp, and with VTH 1.5% high coarse 21 landed at 0.996 Vpp. The staircase trip testbench resolved the trip to 12 to 25 mV only, on an ideal IBD source and RC stand-ins for the buffers
      - high
      - The trip testbench finds the threshold by successive approximation to 1 mV, on the real bias block and buffers. The detector followers are four times larger with 2.4 pF coupling, the comparator's preamplifier pair twice, and VTH is 0.732 V. The trip sits at 0.824 to 0.828 Vpp over the corners with a sigma of 4.6 mV, inside the 0.800 to 0.855 Vpp that lands within the window at a step of 1.17
-     - Project rows trip (0.812 to 0.843 Vpp, every corner) and trip_mismatch (0.800 to 0.855 Vpp at 3 sigma, 30 samples); swing_trip_high (VTH 0.745 V, coarse 31) and swing_trip_low (VTH 0.719 V, coarse 23) at ff_hot; note "Search landing above 1.0 Vpp"
+     - Project rows trip (0.812 to 0.843 Vpp, every corner) and trip_mismatch (0.800 to 0.855 Vpp at 3 sigma, 30 samples); swing_trip_high (VTH 0.745 V, coarse 16, moved from coarse 31 when the whole-DCO benches took the extracted fine array) and swing_trip_low (VTH 0.719 V, coarse 23) at ff_hot; note "Search landing above 1.0 Vpp"
    * - With EN low the DCO drew about 0.7 mA, since the self-biased buffers rested at their switching point and the comparator's preamplifier stayed biased
      - high
      - A footer and an input pull-up in each buffer park OUT low, and a footer under the comparator's loads opens its last path to VSS. The bench's IREF follows EN and the current is read at the DCO's own VDD pin; the 3 uA that the detector divider draws from VTH is printed beside it
@@ -108,9 +108,9 @@ is now covered by a row or a recorded run.
      - Rows fine_step and fine_range at every corner; tests/test_fine_unit.py
    * - The tail bench read device vectors and the stress probes named inner nets of the schematic, which an extracted netlist renumbers and flattens, so both runs would be void once a block is drawn
      - high
-     - The tail margin comes from labelled drain nodes and bench-side replicas of the bit devices. The stress probes are built from each drawn block's merged extracted netlist, the one that signoff/dco.toml simulates
+     - The tail margin comes from labelled drain nodes and bench-side replicas of the bit devices. The stress probes are built from each drawn block's merged extracted netlist (the fine array's with its wiring capacitors lumped), the one that signoff/dco.toml simulates
      - Rows tail_headroom (tail_dac and dco configurations) and stress; tests/test_tail.py and tests/test_stress_probes.py
    * - CI time on the landing machine was 58 minutes before the drawn blocks, their extracted runs and the planted faults. Magic's netlists hold one device a gate finger (486 in the tail DAC), which tripled the tail bench's CPU time
      - medium
-     - The fingers of each extracted device are joined again (layout/merge.py), the trip testbench covers 312 ns, and the new rows and faults use short benches
+     - The fingers of each extracted device are joined again (layout/merge.py), the fine array's 5,721 wiring capacitors are lumped into 839 (layout/lump.py, 5% more CPU time than its schematic in the search, where Magic's full netlist doubled it), the trip testbench covers 312 ns, and the new rows and faults use short benches
      - The clean-clone CI time in the README

@@ -11,10 +11,10 @@ ROOT = Path(__file__).resolve().parents[1]
 CONFIGS = ["dco", "core", "tail_dac", "fine_array"]
 
 # SOURCE OF EACH BENCH'S NETLISTS
-DRAWN = "extracted core and tail DAC; other blocks schematic"
+DRAWN = "extracted core, tail DAC and fine array; other blocks schematic"
 SOURCE = {
     "trip": "schematic",
-    "fine_dnl": "schematic fine array",
+    "fine_dnl": "extracted fine array",
     "model": "model",
     "logic": "logic",
     "flow": "flow",

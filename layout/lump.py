@@ -19,20 +19,12 @@ schematic has and every capacitance that a signal node sees, in fewer elements:
 Coupling capacitors of LUMP and more between signal nets stay as drawn.
 """
 import re
-import sys
 from collections import OrderedDict
-from pathlib import Path
+
+from merge import number, rewrite
 
 LUMP = 0.1e-15
 STIFF = re.compile(r"^(VSS|VDD|0|F\d+)$")
-
-
-def number(text):
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3}
-    match = re.fullmatch(r"([-+0-9.eE]+)([fpnumk])?", text.strip(), re.I)
-    if not match:
-        raise SystemExit(f"unreadable value {text!r}")
-    return float(match.group(1)) * scale.get((match.group(2) or "").lower(), 1.0)
 
 
 def terminals(words):
@@ -84,7 +76,7 @@ def reduce(lines):
             pair = tuple(sorted((a, b)))
             coupling[pair] = coupling.get(pair, 0.0) + value
 
-    out = [header[0]]
+    out = ["* written by layout/lump.py from the merged extracted netlist", header[0]]
     out += [" ".join(words) for words in kept]
     out += tied
     out += [f"Cg{i} {node} VSS {value:.6g}" for i, (node, value) in enumerate(ground.items())]
@@ -97,22 +89,5 @@ def reduce(lines):
     return out
 
 
-def logical(text):
-    lines = []
-    for raw in text.splitlines():
-        if raw.startswith("+") and lines:
-            lines[-1] += " " + raw[1:].strip()
-        else:
-            lines.append(raw)
-    return lines
-
-
 if __name__ == "__main__":
-    if len(sys.argv) != 3:
-        raise SystemExit("usage: lump.py MERGED.spice REDUCED.spice")
-    source = Path(sys.argv[1])
-    if not source.is_file():
-        raise SystemExit(f"{source}: missing")
-    lines = ["* written by layout/lump.py from " + source.name] + reduce(logical(source.read_text()))
-    Path(sys.argv[2]).parent.mkdir(parents=True, exist_ok=True)
-    Path(sys.argv[2]).write_text("\n".join(lines) + "\n")
+    rewrite(reduce, "usage: lump.py MERGED.spice REDUCED.spice")

@@ -83,12 +83,17 @@ def logical(text):
     return lines
 
 
-if __name__ == "__main__":
+def rewrite(transform, usage):
+    """Reads the netlist named first on the command line and writes transform's lines to the second."""
     if len(sys.argv) != 3:
-        raise SystemExit("usage: merge.py EXTRACTED.spice MERGED.spice")
+        raise SystemExit(usage)
     source = Path(sys.argv[1])
     if not source.is_file():
         raise SystemExit(f"{source}: missing")
-    lines = merge(logical(source.read_text()))
+    lines = transform(logical(source.read_text()))
     Path(sys.argv[2]).parent.mkdir(parents=True, exist_ok=True)
     Path(sys.argv[2]).write_text("\n".join(lines) + "\n")
+
+
+if __name__ == "__main__":
+    rewrite(merge, "usage: merge.py EXTRACTED.spice MERGED.spice")

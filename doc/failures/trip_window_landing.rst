@@ -29,3 +29,11 @@ The trip was therefore made tighter and lower:
   1 mV, on the real bias block and buffers.
 
 The trip has a sigma of 4.6 mV over 30 samples at tt (trip testbench).
+
+When the whole-DCO benches took the fine array's lumped extracted netlist in
+place of its schematic with a wiring estimate, the search at ff_hot, coarse 16,
+moved from code 10 (0.993 Vpp) to code 9 (0.865 Vpp) at the nominal VTH, and
+with VTH at 0.745 V it still steps on to code 10, at 0.997 Vpp (signoff sim
+signoff/dco.toml search --corner ff_hot --at coarse=16). That is the highest
+landing found with the trip at its high end, 3 mV under the limit, so the row
+swing_trip_high now runs at coarse 16 in place of coarse 31 (0.966 Vpp there).

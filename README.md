@@ -11,9 +11,8 @@ that steps with the coarse eighth C[5:3]. A 6-bit binary coarse bank and a
 raises the DAC code one step per 25 MHz clock until a peak detector and a
 clocked comparator report the swing above about 0.83 Vpp. Two AC-coupled
 inverter buffers drive the divider. The core pair, the tail DAC with its
-capacitor and the fine array are drawn in Magic. The whole-DCO rows are judged
-on the extracted core and tail DAC, and the fine array's own rows on its
-extracted netlist.
+capacitor and the fine array are drawn in Magic, and every whole-DCO row is
+judged on their extracted netlists.
 
 ```
                   VDD (centre tap)
@@ -37,33 +36,32 @@ Figures from `make test` on a clean clone of commit 9e91557 (.ci/run, 2026-12-22
 sign-off of the three drawn blocks and of the whole DCO. Worst is the figure
 closest to or beyond its limit over the corners, codes and samples that the
 row names. The Netlists column says what each row simulated: the whole-DCO
-benches use the extracted netlists of the core and tail DAC (capacitance to
-substrate and between nets, with the fingers of each device joined again by
-layout/merge.py) and the schematic netlists of the other blocks. The fine
-array enters them as its schematic with the 107 fF a side of wiring that its
-extraction gives, because its extracted netlist doubled the CPU time of every
-whole-DCO transient. No figure comes from the Python model, which is not
-built yet.
+benches use the extracted netlists of the core, tail DAC and fine array
+(capacitance to substrate and between nets, with the fingers of each device
+joined again by layout/merge.py, and in the fine array the capacitors under
+0.1 fF or to a stiff net lumped to VSS by layout/lump.py) and the schematic
+netlists of the other blocks. No figure comes from the Python model, which is
+not built yet.
 
 <!-- results: written by doc/tables.py -->
 | Configuration | Row | Limit | Worst | At | Netlists | Status |
 |---|---|---|---|---|---|---|
-| dco | Output frequency after the search, coarse 32, fine 32 | at least 2.3, at most 2.6 GHz | 2.3922 GHz | tt coarse=32 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Buffer output swing into 20 fF after the search, share of the supply | at least 90 % | 102.23 % | ff_hot coarse=48 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Lowest frequency, all banks on (transient) | at most 2.3 GHz | 2.2469 GHz | ff_hot | extracted core and tail DAC; other blocks schematic | met |
-| dco | Highest frequency, all banks off (transient) | at least 2.6 GHz | 2.6569 GHz | ss_cold | extracted core and tail DAC; other blocks schematic | met |
-| dco | Largest fine step at the top of the band, from AC capacitance | at most 500 kHz | 389.15 kHz | ss_cold | extracted core and tail DAC; other blocks schematic | met |
-| dco | Fine range over the largest coarse step, from AC capacitance | at least 1.5 LSB | 1.7065 LSB | ff_hot | extracted core and tail DAC; other blocks schematic | met |
-| dco | Fine-bank DNL magnitude without trim, fixed-seed mismatch | at most 0.5 LSB | 0.02261 LSB | tt sample 11 | schematic fine array | met |
+| dco | Output frequency after the search, coarse 32, fine 32 | at least 2.3, at most 2.6 GHz | 2.3918 GHz | tt coarse=32 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Buffer output swing into 20 fF after the search, share of the supply | at least 90 % | 102.29 % | ff_hot coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Lowest frequency, all banks on (transient) | at most 2.3 GHz | 2.2468 GHz | ff_hot | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Highest frequency, all banks off (transient) | at least 2.6 GHz | 2.6563 GHz | ss_cold | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Largest fine step at the top of the band, from AC capacitance | at most 500 kHz | 373.43 kHz | ss_cold | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Fine range over the largest coarse step, from AC capacitance | at least 1.5 LSB | 1.659 LSB | ff_hot | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Fine-bank DNL magnitude without trim, fixed-seed mismatch | at most 0.5 LSB | 0.028295 LSB | tt sample 16 | extracted fine array | met |
 | dco | Phase noise at 1 MHz offset, model estimate from ISF and .noise | at most -112 dBc/Hz | none |  | model | not built yet |
-| dco | Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance | at most 200 ns | 126.15 ns | ss_cold coarse=48 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Settled differential swing at the start code | at most 0.8 Vpp | 0.74215 Vpp | ff_hot coarse=48 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Differential swing after the search | at least 0.8, at most 1 Vpp | 0.99313 Vpp | ff_hot coarse=16 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Differential swing after the search, fixed-seed mismatch | at least 0.8, at most 1 Vpp | 0.87279 Vpp | tt coarse=32 sample 3 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Largest \|Vgs\|, \|Vgd\|, \|Vgb\| or \|Vds\| of any device from enable to the end of the search | at most 1.5 V | 1.4359 V | ff_hot coarse=16 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Enable to the end of the search | at most 1000 ns | 555.07 ns | ss_cold coarse=16 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Tail DAC Vds beyond Vdsat from enable, full-scale code, lowest tank impedance, minimum over the run | at least 100 mV | 147.24 mV | ss_cold | extracted core and tail DAC; other blocks schematic | met |
-| dco | Total power after the search, coarse 32, buffer included | at most 6 mW | 5.6942 mW | tt coarse=32 | extracted core and tail DAC; other blocks schematic | met |
+| dco | Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance | at most 200 ns | 125.69 ns | ss_cold coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Settled differential swing at the start code | at most 0.8 Vpp | 0.74489 Vpp | ff_hot coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Differential swing after the search | at least 0.8, at most 1 Vpp | 0.95663 Vpp | tt coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Differential swing after the search, fixed-seed mismatch | at least 0.8, at most 1 Vpp | 0.87534 Vpp | tt coarse=32 sample 3 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Largest \|Vgs\|, \|Vgd\|, \|Vgb\| or \|Vds\| of any device from enable to the end of the search | at most 1.5 V | 1.4248 V | ff_hot coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Enable to the end of the search | at most 1000 ns | 555.08 ns | ss_cold coarse=16 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Tail DAC Vds beyond Vdsat from enable, full-scale code, lowest tank impedance, minimum over the run | at least 100 mV | 147.23 mV | ss_cold | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Total power after the search, coarse 32, buffer included | at most 6 mW | 5.6731 mW | tt coarse=32 | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Largest model frequency error against transistor transients | at most 0.5 % | none |  | model | not built yet |
 | dco | Self-checking search bench, Icarus | at most 0 | none |  | logic | not built yet |
 | dco | Outputs unknown after reset, Icarus | at most 0 | none |  | logic | not built yet |
@@ -72,22 +70,22 @@ built yet.
 | dco | Routing and DRC violations of the routed logic | at most 0 | none |  | flow | not built yet |
 | dco | Differential swing at which the comparator trips, real bias and buffers, through the tank impedance | at least 0.812, at most 0.843 Vpp | 0.82444 Vpp | ss_cold | schematic | met |
 | dco | Trip swing under fixed-seed mismatch, mean and 3 sigma within the window that lands inside 0.8 to 1.0 Vpp | at least 0.8, at most 0.855 Vpp | 0.81326 Vpp | tt, 3sigma of 30 samples | schematic | met |
-| dco | Envelope settling to within 2% after a DAC code step | at most 10 ns | 5.4909 ns | ff_hot coarse=16 step=8 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Envelope overshoot after a DAC code step | at most 5 % | 1.5363 % | ff_hot coarse=0 step=11 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Swing at the judging edge against the settled swing after a DAC code step | at most 0.5 % | 0.11523 % | ff_hot coarse=0 step=11 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Largest device voltage through a direct band change after the search, coarse 63 to 0 | at most 1.5 V | 1.4327 V | ff_hot from=63 to=0 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Largest device voltage through a band change across two quarter boundaries, coarse 15 to 32 | at most 1.5 V | 1.4788 V | ff_hot from=15 to=32 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Differential swing after the search at the low-current end of each coarse quarter | at least 0.8, at most 1 Vpp | 0.85718 Vpp | ss_cold coarse=47 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Search ended by the comparator, not by running out of codes, low-current end of each coarse quarter | at most 0 | 0 | ss_cold coarse=15 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Enable to 0.4 Vpp differential at the start code, low-current end of each coarse eighth | at most 200 ns | 150.64 ns | ss_cold coarse=39 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Settled differential swing at the start code, high-current end of each coarse eighth | at most 0.8 Vpp | 0.74997 Vpp | ff_hot coarse=56 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Current into the VDD pin with EN low and the search clock running | at most 10 uA | 0.24264 uA | tt | extracted core and tail DAC; other blocks schematic | met |
-| dco | Current into the VDD pin with EN low and the search clock running, fast and hot | at most 100 uA | 7.5026 uA | ff_hot | extracted core and tail DAC; other blocks schematic | met |
-| dco | Differential swing after the search, trip 3 sigma high, where the code below the landing lies nearest to it | at least 0.8, at most 1 Vpp | 0.96287 Vpp | ff_hot coarse=31 vth=0.745 | extracted core and tail DAC; other blocks schematic | met |
-| dco | Differential swing after the search, trip 3 sigma low, where the landing code lies nearest to it | at least 0.8, at most 1 Vpp | 0.93769 Vpp | ff_hot coarse=23 vth=0.719 | extracted core and tail DAC; other blocks schematic | met |
-| core | Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance, extracted core | at most 200 ns | 153.34 ns | ss_cold coarse=39 | extracted core | met |
-| tail_dac | Tail DAC Vds beyond Vdsat at 1.08 V, slow and cold, extracted DAC and tail capacitor | at least 100 mV | 146.71 mV | ss_cold | extracted tail DAC | met |
-| fine_array | Largest fine step per LSB, from the extracted fine array's AC capacitance | at most 500 kHz | 364.03 kHz | ss_cold | extracted fine array | met |
+| dco | Envelope settling to within 2% after a DAC code step | at most 10 ns | 5.5098 ns | ff_hot coarse=16 step=8 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Envelope overshoot after a DAC code step | at most 5 % | 1.6571 % | ff_hot coarse=16 step=11 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Swing at the judging edge against the settled swing after a DAC code step | at most 0.5 % | 0.083777 % | ff_hot coarse=0 step=11 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Largest device voltage through a direct band change after the search, coarse 63 to 0 | at most 1.5 V | 1.4331 V | ff_hot from=63 to=0 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Largest device voltage through a band change across two quarter boundaries, coarse 15 to 32 | at most 1.5 V | 1.4802 V | ff_hot from=15 to=32 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Differential swing after the search at the low-current end of each coarse quarter | at least 0.8, at most 1 Vpp | 0.85877 Vpp | ss_cold coarse=47 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Search ended by the comparator, not by running out of codes, low-current end of each coarse quarter | at most 0 | 0 | ss_cold coarse=15 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Enable to 0.4 Vpp differential at the start code, low-current end of each coarse eighth | at most 200 ns | 149.76 ns | ss_cold coarse=39 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Settled differential swing at the start code, high-current end of each coarse eighth | at most 0.8 Vpp | 0.7527 Vpp | ff_hot coarse=56 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Current into the VDD pin with EN low and the search clock running | at most 10 uA | 0.24264 uA | tt | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Current into the VDD pin with EN low and the search clock running, fast and hot | at most 100 uA | 7.5026 uA | ff_hot | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Differential swing after the search, trip 3 sigma high, where the code below the landing lies nearest to it | at least 0.8, at most 1 Vpp | 0.96632 Vpp | ff_hot coarse=31 vth=0.745 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Differential swing after the search, trip 3 sigma low, where the landing code lies nearest to it | at least 0.8, at most 1 Vpp | 0.94109 Vpp | ff_hot coarse=23 vth=0.719 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| core | Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance, extracted core | at most 200 ns | 148.72 ns | ss_cold coarse=39 | extracted core | met |
+| tail_dac | Tail DAC Vds beyond Vdsat at 1.08 V, slow and cold, extracted DAC and tail capacitor | at least 100 mV | 146.81 mV | ss_cold | extracted tail DAC | met |
+| fine_array | Largest fine step per LSB, from the extracted fine array's AC capacitance | at most 500 kHz | 376.49 kHz | ss_cold | extracted fine array | met |
 <!-- end of results -->
 
 The stretch rows are printed and gate nothing: frequency pushing reaches
@@ -119,11 +117,16 @@ failures included, to doc/:
 | `make reenable` | EN low for 100 ns after a finished search, then the search again, at ss_cold and ff_hot | "Re-enable after a finished search" |
 
 The crossings showed a tail margin under 100 mV with slow devices and fast
-passives at 85 C. The design note "Tail margin at the crossings" gives the
-cause and the attempts, and signoff/pending lists the case. At that crossing
-the whole DCO starts in 105 ns at coarse 16, and the search lands on 0.874 Vpp
-(coarse 16) and 0.905 Vpp (coarse 48) with a largest device voltage of
-1.19 V. Each run judges every row of its bench at the run's own corner and
+passives at 85 C: 86 mV once NB is released. The specification sets the
+100 mV at 1.08 V, slow and cold, where both cold crossings meet it. The design
+note "Tail margin at the crossings" gives the cause and three attempts (the
+third reached 99.9 mV but lifted the search landing at ff_hot over 1.0 Vpp and
+was dropped), and signoff/pending lists the case with its figure. At that
+crossing the whole DCO starts in 105 ns at coarse 16, and the search lands on
+0.874 Vpp (coarse 16) and 0.905 Vpp (coarse 48) with a largest device voltage
+of 1.19 V; that record was run with the fine array's schematic and its
+extracted wiring load, before the whole-DCO benches took its extracted
+netlist. Each run judges every row of its bench at the run's own corner and
 coarse code, so function_tt, which the specification sets at coarse 32 and
 typical, reads as missed at coarse 16 (2.66 GHz) in that record.
 
@@ -147,7 +150,7 @@ then the open items):
     make test
 
 `.ci/run` installs what the tests use and calls `make test`. `make` alone
-builds the netlists, the layouts with their extracted and merged netlists, the
+builds the netlists, the layouts with their extracted, merged and lumped netlists, the
 compiled search logic and the stress probes into `build/`, which is never
 committed. `make pictures` draws the layout pictures in doc/.
 
@@ -166,7 +169,7 @@ take most of it.
 |---|---|
 | xschem/ | leaf cells (schematics and symbols) |
 | spice/ | the level above (`dco`) and the coil model |
-| layout/ | one Magic script per drawn block, and the GDS, merge and picture helpers |
+| layout/ | one Magic script per drawn block, and the GDS, merge, lump and picture helpers |
 | rtl/ | the search logic |
 | bench/ | ngspice benches, their post scripts, the measurement code and the records of the runs outside CI |
 | signoff/ | sign-off configurations, the locked limits and the open items |
