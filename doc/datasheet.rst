@@ -337,8 +337,8 @@ section). The README table gives the worst case and where it occurs.
      - at most 100 uA
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Differential swing after the search, trip 3 sigma high, where the code below the landing lies nearest to it
-     - 0.96632
-     - 0.96632
+     - 0.99691
+     - 0.99691
      - Vpp
      - at least 0.8, at most 1 Vpp
      - extracted core, tail DAC and fine array; other blocks schematic
@@ -357,14 +357,18 @@ Small margins
 These rows are met with little to spare in the sign-off run named in the
 README:
 
-- Swing after the search at ff_hot, coarse 16, 0.993 Vpp against 1.0 Vpp.
+- Swing after the search at ff_hot, coarse 16, with the trip at the high end
+  of its 3-sigma spread (VTH 0.745 V), 0.997 Vpp against 1.0 Vpp.
 - Stress through a band change from coarse 15 to 32 at ff_hot without a new
-  search, 1.479 V against 1.5 V, and 1.436 V in the search at ff_hot.
-- Highest frequency at ss_cold, 2.657 GHz against 2.60 GHz, and lowest at
+  search, 1.480 V against 1.5 V, and 1.425 V in the search at ff_hot.
+- Highest frequency at ss_cold, 2.656 GHz against 2.60 GHz, and lowest at
   ff_hot, 2.247 GHz against 2.30 GHz.
+- Fine range over the largest coarse step at ff_hot, 1.659 LSB against
+  1.5 LSB.
 - Tail DAC margin at the crossing of ss devices, 1.08 V, 85 C and bcs
-  passives, 86 mV against 100 mV once NB is released (design note "Tail margin
-  at the crossings"); at ss_cold it is 147 mV.
+  passives, 86 mV against 100 mV once NB is released, after three attempts
+  (design note "Tail margin at the crossings"); the specification sets the
+  100 mV slow and cold, where it is 147 mV (ss_cold).
 
 Benches
 -------

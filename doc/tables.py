@@ -19,7 +19,11 @@ SOURCE = {
     "logic": "logic",
     "flow": "flow",
 }
-BLOCK_SOURCE = {"core": "extracted core", "tail_dac": "extracted tail DAC", "fine_array": "extracted fine array"}
+BLOCK_SOURCE = {
+    "core": "extracted core and fine array; other blocks schematic",
+    "tail_dac": "extracted tail DAC and fine array; other blocks schematic",
+    "fine_array": "extracted fine array (all of Magic's wiring); other blocks schematic",
+}
 
 
 def rows_of(config):

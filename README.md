@@ -32,7 +32,7 @@ judged on their extracted netlists.
 
 ## Results
 
-Figures from `make test` on a clean clone of commit 9e91557 (.ci/run, 2026-12-22), the
+Figures from `make test` on a clean clone of commit 7fc3273 (.ci/run, 2026-12-22), the
 sign-off of the three drawn blocks and of the whole DCO. Worst is the figure
 closest to or beyond its limit over the corners, codes and samples that the
 row names. The Netlists column says what each row simulated: the whole-DCO
@@ -41,7 +41,9 @@ benches use the extracted netlists of the core, tail DAC and fine array
 joined again by layout/merge.py, and in the fine array the capacitors under
 0.1 fF or to a stiff net lumped to VSS by layout/lump.py) and the schematic
 netlists of the other blocks. No figure comes from the Python model, which is
-not built yet.
+not built yet. The configurations of the core and the tail DAC take the other
+blocks from their schematics, except the fine array, which enters every deck
+that does not list it through its lumped extracted netlist.
 
 <!-- results: written by doc/tables.py -->
 | Configuration | Row | Limit | Worst | At | Netlists | Status |
@@ -81,11 +83,11 @@ not built yet.
 | dco | Settled differential swing at the start code, high-current end of each coarse eighth | at most 0.8 Vpp | 0.7527 Vpp | ff_hot coarse=56 | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Current into the VDD pin with EN low and the search clock running | at most 10 uA | 0.24264 uA | tt | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Current into the VDD pin with EN low and the search clock running, fast and hot | at most 100 uA | 7.5026 uA | ff_hot | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Differential swing after the search, trip 3 sigma high, where the code below the landing lies nearest to it | at least 0.8, at most 1 Vpp | 0.96632 Vpp | ff_hot coarse=31 vth=0.745 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Differential swing after the search, trip 3 sigma high, where the code below the landing lies nearest to it | at least 0.8, at most 1 Vpp | 0.99691 Vpp | ff_hot coarse=16 vth=0.745 | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Differential swing after the search, trip 3 sigma low, where the landing code lies nearest to it | at least 0.8, at most 1 Vpp | 0.94109 Vpp | ff_hot coarse=23 vth=0.719 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| core | Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance, extracted core | at most 200 ns | 148.72 ns | ss_cold coarse=39 | extracted core | met |
-| tail_dac | Tail DAC Vds beyond Vdsat at 1.08 V, slow and cold, extracted DAC and tail capacitor | at least 100 mV | 146.81 mV | ss_cold | extracted tail DAC | met |
-| fine_array | Largest fine step per LSB, from the extracted fine array's AC capacitance | at most 500 kHz | 376.49 kHz | ss_cold | extracted fine array | met |
+| core | Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance, extracted core | at most 200 ns | 152.46 ns | ss_cold coarse=39 | extracted core and fine array; other blocks schematic | met |
+| tail_dac | Tail DAC Vds beyond Vdsat at 1.08 V, slow and cold, extracted DAC and tail capacitor | at least 100 mV | 146.71 mV | ss_cold | extracted tail DAC and fine array; other blocks schematic | met |
+| fine_array | Largest fine step per LSB, from the extracted fine array's AC capacitance | at most 500 kHz | 376.49 kHz | ss_cold | extracted fine array (all of Magic's wiring); other blocks schematic | met |
 <!-- end of results -->
 
 The stretch rows are printed and gate nothing: frequency pushing reaches
@@ -154,14 +156,13 @@ builds the netlists, the layouts with their extracted, merged and lumped netlist
 compiled search logic and the stress probes into `build/`, which is never
 committed. `make pictures` draws the layout pictures in doc/.
 
-The clean-clone run of `.ci/run` named in the results section took 43 minutes
-(2593 s) on eight cores of this machine, with nothing else running for most
-of it. This machine is about 2.5 times as fast as the one that landed the
-previous design (23 minutes here against 58 there), so the same run may take
-about 110 minutes there, over the 90 minutes aimed for and close to the
-120 minutes past which CI refuses a run. The whole-DCO search (about 6 CPU
-minutes a run, 37 runs) and the two retune runs (about 15 CPU minutes each)
-take most of it.
+The clean-clone run of `.ci/run` named in the results section took 44 minutes
+(2634 s) on eight cores of this machine, with nothing else running. The
+previous design's clean-clone run took 2593 s here and 2553 s on the machine
+that landed it, so the two run at about the same speed, and this run stays
+under the 90 minutes aimed for and the 120 minutes past which CI refuses a
+run. The whole-DCO search (about 6 CPU minutes a run, 37 runs) and the two
+retune runs (about 15 CPU minutes each) take most of it.
 
 ## Files
 
