@@ -22,8 +22,8 @@ netlists: $(NETLISTS)
 # STRESS PROBES OF THE WHOLE-DCO BENCHES
 stress: build/bench/stress.spice
 
-# A drawn block's probes name the nets and devices of its merged extracted netlist,
-# where signoff/dco.toml simulates that one.
+# A drawn block's probes name the nets and devices of the netlist that
+# signoff/dco.toml simulates: merged, and for the fine array also lumped.
 DCO_DRAWN := build/merged/core.spice build/merged/tail_dac.spice $(REDUCED)
 
 build/bench/stress.spice: bench/stress_probes.py bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS) $(DCO_DRAWN)
@@ -63,8 +63,9 @@ build/extracted/%.spice: build/layout/%.gds build/xschem/%.spice signoff/%.toml
 build/merged/%.spice: build/extracted/%.spice layout/merge.py
 	$(PYTHON) layout/merge.py $< $@
 
-# The whole-DCO benches take the fine array with its 5,700 wiring capacitors
-# lumped into some 840, which signoff/dco.toml names as its extracted netlist.
+# The fine array with its 5,700 wiring capacitors lumped into some 840:
+# signoff/dco.toml names it as its extracted netlist, and bench/cells.spice
+# includes it in the configurations that do not list the array.
 build/reduced/%.spice: build/merged/%.spice layout/lump.py
 	$(PYTHON) layout/lump.py $< $@
 

@@ -59,16 +59,12 @@ def reduce(lines):
 
     ground, coupling = OrderedDict(), OrderedDict()
     for a, b, value in caps:
-        if a not in live or b not in live:
-            # A floating body keeps its capacitance as one capacitor to VSS,
-            # and a signal node sees its coupling into the body as one to VSS.
-            for node in (a, b):
-                if not STIFF.match(node):
-                    ground[node] = ground.get(node, 0.0) + value
-            continue
         if STIFF.match(a) and STIFF.match(b):
             continue
-        if STIFF.match(a) or STIFF.match(b) or value < LUMP:
+        floating = a not in live or b not in live
+        if floating or STIFF.match(a) or STIFF.match(b) or value < LUMP:
+            # A floating body keeps its capacitance as one capacitor to VSS,
+            # and a signal node sees its coupling into the body as one to VSS.
             for node in (a, b):
                 if not STIFF.match(node):
                     ground[node] = ground.get(node, 0.0) + value

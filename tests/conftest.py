@@ -1,3 +1,4 @@
+import subprocess
 import sys
 from pathlib import Path
 
@@ -14,6 +15,15 @@ def write_table(path, columns):
     lines = [" ".join(names)] + [" ".join(f"{value:.12e}" for value in row) for row in data]
     Path(path).write_text("\n".join(lines) + "\n")
     return path
+
+
+def run_netlist_script(script, tmp_path, text, folder):
+    """Runs layout/SCRIPT on a netlist holding text; returns the run and the path it writes."""
+    source, out = tmp_path / "cell.spice", tmp_path / folder / "cell.spice"
+    source.write_text(text)
+    run = subprocess.run([sys.executable, str(ROOT / "layout" / script), str(source), str(out)],
+                         capture_output=True, text=True)
+    return run, out
 
 
 def uneven_time(stop, step=10e-12, seed=1):

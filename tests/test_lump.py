@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_netlist_script
 
 SCRIPT = ROOT / "layout" / "lump.py"
 
@@ -29,10 +29,7 @@ C8 F0 VDD 1f
 
 
 def lump(tmp_path, text=MERGED):
-    source, out = tmp_path / "cell.spice", tmp_path / "reduced" / "cell.spice"
-    source.write_text(text)
-    run = subprocess.run([sys.executable, str(SCRIPT), str(source), str(out)], capture_output=True, text=True)
-    return run, out
+    return run_netlist_script("lump.py", tmp_path, text, "reduced")
 
 
 def capacitors(out):

@@ -3,7 +3,7 @@ import sys
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, run_netlist_script
 
 SCRIPT = ROOT / "layout" / "merge.py"
 
@@ -21,10 +21,7 @@ C0 A VSS 2.5f
 
 
 def merge(tmp_path, text=EXTRACTED):
-    source, out = tmp_path / "cell.spice", tmp_path / "merged" / "cell.spice"
-    source.write_text(text)
-    run = subprocess.run([sys.executable, str(SCRIPT), str(source), str(out)], capture_output=True, text=True)
-    return run, out
+    return run_netlist_script("merge.py", tmp_path, text, "merged")
 
 
 def devices(out):
