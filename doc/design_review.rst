@@ -83,8 +83,10 @@ Third review
 ------------
 
 The landed design was read again as netlists and waveforms, with search runs
-at extra coarse codes and VTH settings. Each case below was seen in a run and
-is now covered by a row or a recorded run.
+at extra coarse codes and VTH settings, and the plan for the drawn cores, the
+model and the logic was read with it. Each case below but the last was seen in
+a run and is now covered by a row or a recorded run; the last was found in the
+plan for the model, which is not built yet.
 
 .. list-table::
    :header-rows: 1
@@ -113,4 +115,8 @@ is now covered by a row or a recorded run.
    * - CI time on the landing machine was 58 minutes before the drawn blocks, their extracted runs and the planted faults. Magic's netlists hold one device a gate finger (486 in the tail DAC), which tripled the tail bench's CPU time
      - medium
      - The fingers of each extracted device are joined again (layout/merge.py), the fine array's 5,721 wiring capacitors are lumped into 839 (layout/lump.py, 5% more CPU time than its schematic in the search, where Magic's full netlist doubled it), the trip testbench covers 312 ns, and the new rows and faults use short benches
-     - The clean-clone CI time in the README
+     - The clean-clone CI time in the README, and its table of the CPU time of each bench
+   * - A 1% charge moves the phase by about 10 mrad, while the 20 ps step of the whole-DCO benches lags about 6 mrad a cycle and each pulse's breakpoints change the step, so an ISF taken at that step is not resolved
+     - medium
+     - The ISF run injects each charge as a plus and minus pair and takes half the difference, with pulses that add no breakpoints and a largest step of 3 ps or less around them
+     - Not built yet: the model bench and its tests (a zero charge, and a doubled charge) come with the Python model; signoff/pending holds phase_noise and model_agreement

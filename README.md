@@ -32,7 +32,7 @@ judged on their extracted netlists.
 
 ## Results
 
-Figures from `make test` on a clean clone of commit 7fc3273 (.ci/run, 2026-12-22), the
+Figures from `make test` on a clean clone of commit 6868092 (.ci/run, 2026-12-22), the
 sign-off of the three drawn blocks and of the whole DCO. Worst is the figure
 closest to or beyond its limit over the corners, codes and samples that the
 row names. The Netlists column says what each row simulated: the whole-DCO
@@ -156,13 +156,43 @@ builds the netlists, the layouts with their extracted, merged and lumped netlist
 compiled search logic and the stress probes into `build/`, which is never
 committed. `make pictures` draws the layout pictures in doc/.
 
-The clean-clone run of `.ci/run` named in the results section took 44 minutes
-(2634 s) on eight cores of this machine, with nothing else running. The
+The clean-clone run of `.ci/run` named in the results section took 45 minutes
+(2713 s) on eight cores of this machine, with nothing else running; the run of
+7fc3273 before it, with the same netlists, took 2634 s and gave the same
+figures. The
 previous design's clean-clone run took 2593 s here and 2553 s on the machine
 that landed it, so the two run at about the same speed, and this run stays
 under the 90 minutes aimed for and the 120 minutes past which CI refuses a
-run. The whole-DCO search (about 6 CPU minutes a run, 37 runs) and the two
-retune runs (about 15 CPU minutes each) take most of it.
+run. The whole-DCO search (about 6.5 CPU minutes a run, 37 runs) and the two
+retune runs (about 9.5 CPU minutes each) take most of it.
+
+CPU time of one run of each bench, user and system time of
+`signoff sim CONFIG BENCH --corner CORNER` on commit 6868092, single-threaded
+ngspice, up to six such commands at a time on eight cores with nothing else
+running. Where one command made several runs (the search's VTH settings, the
+step's codes, the retune's two band changes, the DNL's mismatch samples), the
+figure is their mean.
+
+| Configuration | Bench | Run | Runs | CPU seconds a run |
+|---|---|---|---|---|
+| dco | search | tt, coarse 32, VTH 0.732, 0.745 and 0.719 V | 3 | 387 |
+| dco | startup | tt, coarse 16 | 1 | 118 |
+| dco | coverage | tt | 1 | 137 |
+| dco | fine_step | tt | 1 | 29 |
+| dco | fine_dnl | tt, per mismatch sample | 20 | 4 |
+| dco | tail | ss_cold | 1 | 113 |
+| dco | pushing | tt | 1 | 132 |
+| dco | trip | tt | 1 | 63 |
+| dco | step | ff_hot, coarse 0 and 16, codes 8 and 11 | 4 | 150 |
+| dco | retune | ff_hot, coarse 63 to 0 and 15 to 32 | 2 | 566 |
+| dco | idle | tt | 1 | 37 |
+| core | startup | ss_cold, coarse 39 | 1 | 79 |
+| tail_dac | tail | ss_cold | 1 | 108 |
+| fine_array | fine_step | tt | 1 | 68 |
+
+The planted fault detector_replica_sink reruns the trip row at its three
+corners (about 3 CPU minutes); core_gate_strap_via reruns the core's LVS
+(seconds).
 
 ## Files
 
