@@ -11,7 +11,7 @@ MERGED := $(LAYOUTS:layout/%.tcl=build/merged/%.spice)
 REDUCED := build/reduced/fine_array.spice
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layouts pictures rtl stress sim test unit signoff crossings worst reenable clean
+.PHONY: all netlists layouts pictures rtl logic flow stress sim test unit signoff crossings worst reenable search-plot model-records clean
 .DELETE_ON_ERROR:
 .PRECIOUS: build/extracted/%.spice
 
@@ -104,6 +104,10 @@ worst: all
 reenable: all
 	$(PYTHON) bench/record.py doc/reenable.rst reenable
 
+# The typical search from EN for the datasheet (doc/search_transient.png)
+search-plot: all
+	$(PYTHON) bench/plot_search.py
+
 clean:
 	rm -rf build
 
@@ -113,3 +117,17 @@ rtl: build/rtl/dco_search.vvp
 build/rtl/dco_search.vvp: rtl/dco_search.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $<
+
+logic:
+	$(PYTHON) bench/logic_check.py
+
+# The kit's stock OpenROAD flow, routed and timed at the slow and fast corners
+flow:
+	$(PYTHON) flow/flow.py
+
+# MODEL RECORDS
+# The model bench at tt, ss_cold and ff_hot, then frequency against every coarse
+# code and phase noise against offset; results in doc/model_records.rst and two
+# PNG plots. Needs matplotlib.
+model-records: all
+	$(PYTHON) -m model.records doc/model_records.rst

@@ -15,9 +15,9 @@ DRAWN = "extracted core, tail DAC and fine array; other blocks schematic"
 SOURCE = {
     "trip": "schematic",
     "fine_dnl": "extracted fine array",
-    "model": "model",
-    "logic": "logic",
-    "flow": "flow",
+    "model": "model, from block runs of the extracted core, tail DAC and fine array and schematic others",
+    "logic": "RTL in Icarus",
+    "flow": "ORFS routed layout of the search logic",
 }
 BLOCK_SOURCE = {
     "core": "extracted core and fine array; other blocks schematic",

@@ -1,0 +1,79 @@
+Python model
+============
+
+The model in model/ gives the DCO's frequency at any code and its phase noise,
+from simulations of the blocks at the corner that signoff hands it. Its bench
+(``python3 -m model.bench``, bench ``model`` in signoff/dco.toml) runs at tt,
+ss_cold and ff_hot, with the extracted netlists of the core, tail DAC and fine
+array, and prints two figures: the worst frequency error against transistor
+transients and the phase noise at 1 MHz, an estimate.
+
+Frequency
+---------
+
+We write the tank as the coil and a capacitance that is the sum of its parts:
+
+    f = the frequency at which Im Y_coil(f) + 2 pi f (C_active + C_coarse(code) + C_fine(code)) = 0
+
+- Y_coil comes from an AC sweep of the coil model, 1.8 to 3.2 GHz, so its
+  series loss is kept.
+- C_coarse and C_fine are the capacitance with every cell off plus the step of
+  each cell that is on, each cell alone, from AC runs of the two banks at
+  2.4 GHz with the tank nodes fed from VDD.
+- C_active is the capacitance that the core, tail DAC, bias, detector,
+  comparator, buffers and wire loads present to a differential sine at the
+  oscillation swing. It comes from the fundamental of the current in a driven
+  transient of the DCO without its banks. The coil stays in that run, so that
+  the tank's common mode moves as in oscillation.
+
+The agreement runs are transistor transients of the whole DCO at coarse 0, 32
+and 63, fine 32 and DAC code 10, kicked to near their swing and measured over
+7 ns at a 5 ps step. The model takes C_active at each run's own swing.
+
+Phase noise
+-----------
+
+The impulse sensitivity function (ISF) comes from one transient of two equal
+oscillators at coarse 32, fine 32 and DAC code 10. Each takes 12 charges of
+10 fC (about 1% of the tank's charge swing) as Gaussian currents of 8 ps
+sigma, from N into P, 10.618 periods apart, one oscillator with the plus sign
+and one with the minus sign. Half the difference of their phases after each
+charge, divided by the charge, is the ISF h (rad/C) at the phase where the
+charge landed. The pair cancels the integration error that the two share and
+the second-order response. A breakpoint grid holds the step at 3 ps or less
+over every charge. A Fourier series of three harmonics is fitted to the
+samples.
+
+The frozen circuit at 12 evenly spaced bias points along a settled cycle gives
+the noise: the DCO without its coil, each state node (both tank nodes, both
+gates, the tail) held at its voltage through 1 kH, and the tank nodes shorted
+to VDD through 1 uF for the noise. .noise then gives each device's share of
+the differential short-circuit current at the carrier (S_c) and at the offset
+(S_b), at each bias point. With the ISF at the same phases,
+
+    L(df) = 10 log10( sum over devices of [ mean(h^2 S_c) + mean(h sgn(T) sqrt(S_b))^2 ] / (2 (2 pi df)^2) )
+
+The first term is the white noise near the carrier, the second the baseband
+noise (flicker included) through the ISF's mean. T is the device's transfer
+to the tank at baseband, whose sign .noise does not give. Three probe
+resistors on each noise terminal of the largest devices give it; a device left
+unsigned counts as if every bias point added in phase, which can only
+overstate. Every noise source of the circuit counts, the kit's poly resistors
+included (tests/test_model_sim.py shows that an rppd gives 4kT/R), and the
+coil's loss enters through its series resistors.
+
+Checks
+------
+
+- The agreement runs must hold a steady swing of at least 0.2 Vpp.
+- Each charge's integral must match its value within 0.5%, no step next to a
+  charge may exceed 3 ps, and the charges must leave no quarter of the cycle
+  unsampled.
+- The ISF samples must lie within 5% of their peak from the fitted series.
+- Every device's noise must add up to the total that ngspice reports.
+- tests/test_model.py checks the measurements on synthetic sines and phase
+  steps, and tests/test_model_sim.py checks that zero charge gives no ISF and
+  that twice the charge gives twice the phase step.
+
+Records longer than CI are written by ``make model-records`` to
+doc/model_records.rst.

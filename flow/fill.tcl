@@ -1,0 +1,2 @@
+filler_placement $::env(DCO_SEARCH_FILL)
+check_placement

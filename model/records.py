@@ -1,0 +1,178 @@
+import json
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from bench.waveform import MeasureError, read_table
+
+from . import bench, isf, noise, phase_noise, spice
+from . import frequency as tank
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+SWING = 0.9                 # Vpp, the middle of the window the search lands in
+OFFSETS = (1e4, 3e4, 1e5, 3e5, 1e6, 3e6, 1e7)
+RUNS = spice.ROOT / "build/records/model"
+
+
+def corner_setting(corner, folder):
+    source = RUNS / "spec/model" / corner
+    return spice.Setting({"SIGNOFF_HEADER": str(source / "header.spice"),
+                          "SIGNOFF_NETLIST": str(source / "cells.spice"), "SIGNOFF_DIR": str(folder),
+                          "SIGNOFF_CORNER": corner, "SIGNOFF_VDD": "0", "SIGNOFF_TEMP": "0"}), source
+
+
+def frequency_table(setting, record):
+    """Model frequency at fine 0, 32 and 63 for every coarse code; the active blocks driven at
+    SWING in each coarse eighth, where the bias scales the DAC."""
+    table = record["coil"]
+    coil = tank.coil_admittance({name: np.array(values) for name, values in table.items()})
+    correction = coil(tank.REFERENCE).imag / (2 * math.pi * tank.REFERENCE)
+    active = {}
+    for eighth in range(8):
+        conductance, capacitance = bench.active_capacitance(setting, 8 * eighth, SWING)
+        active[eighth] = capacitance - correction
+    rows = []
+    for coarse in range(64):
+        row = {"coarse": coarse}
+        for fine in (0, 32, 63):
+            total = active[coarse // 8] + bench.capacitance(record["banks"], coarse, fine)
+            row[f"fine_{fine}"] = tank.resonance(coil, total)
+        rows.append(row)
+    return rows
+
+
+def fine_overlap(rows):
+    """Fine range over each coarse step, in coarse steps, from coarse c to c + 1."""
+    return [(row["fine_0"] - row["fine_63"]) / (row["fine_0"] - after["fine_0"])
+            for row, after in zip(rows[:-1], rows[1:])]
+
+
+def offset_sweep(setting, record):
+    """Phase noise against offset: the ISF and bias points of the bench run, .noise at each
+    offset, the baseband transfer signs of the run's own probe step."""
+    phases = np.array(record["isf"]["phases"])
+    values = np.array(record["isf"]["rad_per_coulomb"])
+    fit, _ = isf.fourier_fit(phases, values)
+    grid = 2 * math.pi * np.arange(bench.BIAS_POINTS) / bench.BIAS_POINTS
+    points = record["bias_points"]
+    frequencies = {f"offset{index}": offset for index, offset in enumerate(OFFSETS)}
+    frequencies["carrier"] = 1 / record["isf"]["period_s"]
+    spice.run(setting, "noise", noise.deck(bench.ISF_COARSE, bench.FINE, bench.CODE, points, frequencies),
+              "noise at bias points, every offset")
+    sweep = {}
+    for index, offset in enumerate(OFFSETS):
+        table = phase_noise.densities(setting.folder, len(points), (f"offset{index}", "carrier"))
+        for rows in table.values():
+            rows["low"] = rows.pop(f"offset{index}")
+        signs = {name: np.array(sign) for name, sign in record.get("signs", {}).items()}
+        parts = phase_noise.contributions(grid, fit(grid), table, signs)
+        sweep[offset] = {name: phase_noise.ssb(white + baseband, offset) for name, (white, baseband) in parts.items()
+                         if white + baseband > 0}
+        sweep[offset]["total"] = phase_noise.ssb(sum(sum(part) for part in parts.values()), offset)
+    return sweep
+
+
+def main(document, reuse=False):
+    if not reuse:
+        run = subprocess.run(["signoff", "sim", "signoff/dco.toml", "model", "--out", str(RUNS), "-j", "3"],
+                             cwd=spice.ROOT, capture_output=True, text=True)
+        print(run.stdout[-3000:], run.stderr[-3000:])
+        if run.returncode != 0:
+            sys.exit("model records: the model bench failed")
+    revision = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=spice.ROOT, capture_output=True,
+                              text=True).stdout.strip()
+    results = {}
+    for corner in CORNERS:
+        setting, source = corner_setting(corner, RUNS / "records" / corner)
+        record = json.loads((source / "model.json").read_text())
+        try:
+            rows = frequency_table(setting, record)
+            sweep = offset_sweep(setting, record)
+        except (MeasureError, spice.SimulationError) as error:
+            sys.exit(f"model records at {corner}: {error}")
+        results[corner] = {"rows": rows, "overlap": fine_overlap(rows), "sweep": sweep, "record": record}
+    (RUNS / "records.json").write_text(json.dumps({corner: {key: value for key, value in result.items()
+                                                            if key != "record"}
+                                                   for corner, result in results.items()}, indent=1))
+    write_document(document, results, revision)
+    plot(results, revision)
+
+
+def write_document(document, results, revision):
+    lines = ["Model records", "=============", "",
+             f"Written by ``make model-records`` (model/records.py) from the model bench run of {revision} at "
+             "tt, ss_cold and ff_hot, with the extracted core, tail DAC and fine array. Every figure here comes "
+             "from the Python model, and every phase-noise figure is an estimate.", "",
+             "Frequency against coarse code", "-----------------------------", "",
+             f"The active blocks are driven at {SWING} Vpp in each coarse eighth. The fine range is the tuning "
+             "of all 63 fine units over each coarse step, which the specification wants to be at least 1.5.", "",
+             ".. list-table::", "   :header-rows: 1", "",
+             "   * - Corner", "     - Coarse 0, fine 0 (GHz)", "     - Coarse 63, fine 63 (GHz)",
+             "     - Narrowest fine range (coarse steps)", "     - At coarse step",
+             "     - Model error at 0 / 32 / 63 (%)"]
+    for corner, result in results.items():
+        overlap = result["overlap"]
+        worst = int(np.argmin(overlap))
+        errors = " / ".join(f"{row['error_pct']:+.3f}" for row in result["record"]["agreement"])
+        lines += [f"   * - {corner}", f"     - {result['rows'][0]['fine_0'] / 1e9:.4f}",
+                  f"     - {result['rows'][63]['fine_63'] / 1e9:.4f}", f"     - {overlap[worst]:.2f}",
+                  f"     - {worst} to {worst + 1}", f"     - {errors}"]
+    lines += ["", "Phase noise against offset", "--------------------------", "",
+              "Estimates at coarse 32, fine 32, DAC code 10, in dBc/Hz.", "",
+              ".. list-table::", "   :header-rows: 1", "", "   * - Offset"]
+    lines += [f"     - {corner}" for corner in results]
+    for offset in OFFSETS:
+        lines.append(f"   * - {offset / 1e3:g} kHz")
+        lines += [f"     - {result['sweep'][offset]['total']:.1f}" for result in results.values()]
+    lines.append("")
+    Path(document).write_text("\n".join(lines) + "\n")
+
+
+def plot(results, revision):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(7, 4), dpi=110)
+    for corner, result in results.items():
+        coarse = [row["coarse"] for row in result["rows"]]
+        line, = axis.plot(coarse, [row["fine_32"] / 1e9 for row in result["rows"]], label=f"{corner} model")
+        points = result["record"]["agreement"]
+        axis.plot([row["coarse"] for row in points], [row["transient_hz"] / 1e9 for row in points], "o",
+                  color=line.get_color(), label=f"{corner} transistors")
+    axis.axhspan(2.30, 2.60, color="0.9", zorder=0)
+    axis.set_xlabel("coarse code (fine 32)")
+    axis.set_ylabel("frequency (GHz)")
+    axis.set_title(f"Model against transistor transients, run of {revision}", fontsize=9)
+    axis.legend(fontsize=7, ncol=2)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(spice.ROOT / "doc/frequency_coarse.png")
+
+    figure, axis = plt.subplots(figsize=(7, 4), dpi=110)
+    typical = results["tt"]["sweep"]
+    top = sorted((name for name in typical[1e6] if name != "total"), key=lambda name: -typical[1e6][name])[:5]
+    axis.semilogx(OFFSETS, [typical[offset]["total"] for offset in OFFSETS], "k-", lw=2, label="tt total")
+    for name in top:
+        axis.semilogx(OFFSETS, [typical[offset][name] for offset in OFFSETS], "--", lw=1,
+                      label=name.replace("xo.xdco_open.", ""))
+    for corner in ("ss_cold", "ff_hot"):
+        axis.semilogx(OFFSETS, [results[corner]["sweep"][offset]["total"] for offset in OFFSETS], lw=1.5,
+                      label=f"{corner} total")
+    axis.plot([1e6], [-112], "rv", label="limit at 1 MHz")
+    axis.set_xlabel("offset (Hz)")
+    axis.set_ylabel("L (dBc/Hz), estimate")
+    axis.set_title(f"Phase noise estimate at coarse 32 with the largest contributors, run of {revision}",
+                   fontsize=9)
+    axis.legend(fontsize=7)
+    axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(spice.ROOT / "doc/phase_noise.png")
+
+
+if __name__ == "__main__":
+    arguments = [word for word in sys.argv[1:] if word != "--reuse"]
+    main(arguments[0] if arguments else spice.ROOT / "doc/model_records.rst", "--reuse" in sys.argv)
