@@ -18,7 +18,9 @@ stiff net lumped to VSS) and the schematic netlists of the other blocks (xschem
 leaf cells, the SPICE level above, the lumped coil and estimated wire loads).
 The fine step is also judged on the fine array's full extracted netlist in its
 own configuration. Figures of the trip testbench come from the schematics
-alone. The Python model is not built yet.
+alone. The phase noise and the frequency at any code come from the Python
+model (doc/model.rst), which takes its parameters from block runs on the same
+netlists at each corner, and every phase-noise figure is an estimate.
 
 Pins
 ----
@@ -116,6 +118,37 @@ after the search needs no new search for the swing to stay within the stress
 limit, but the swing may then sit at up to about 1.06 Vpp at ff_hot, and the
 stress margin is small (see below). A new search after a band change, by
 taking EN low and high again, is the safer use.
+
+Search sequence
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Clock (25 MHz)
+     - Action
+   * - EN rises
+     - bias on, DAC at code 8 once VG is up, oscillation starts
+   * - rising edges 1 and 2
+     - EN passes the two-flop synchroniser
+   * - rising edges 3 to 8
+     - code 8 held, 240 ns, longer than the 200 ns start-up bound
+   * - each falling edge
+     - the comparator judges the swing, ABOVE follows
+   * - each later rising edge
+     - ABOVE high: done, code held; else code + 1; code 15 without ABOVE ends with done and sat
+
+A code that changes on a rising edge is judged at the next falling edge, so
+the tank and the detector have 20 ns to settle. The search ends by edge 16,
+680 ns after EN at most.
+
+.. figure:: search_transient.png
+
+   Search at tt, coarse 32 (bench/plot_search.py, ``make search-plot``):
+   differential tank voltage with the 0.8 to 1.0 Vpp window, and the DAC code.
+   The search steps from 8 to 11 and ends 475 ns after EN at 0.913 Vpp.
+   Extracted core, tail DAC and fine array, other blocks schematic; the run
+   is named in the plot.
 
 Conditions
 ----------
@@ -351,6 +384,61 @@ section). The README table gives the worst case and where it occurs.
 
 .. end of characteristics
 
+Model
+-----
+
+The model's frequency at every coarse code, with the fine array at 32, lies
+on the transistor transients of the whole DCO within the agreement figure of
+the table above (0.5% allowed). doc/model_records.rst gives the band at each
+corner and the fine range over every coarse step, narrowest 1.65 coarse steps
+(47 to 48, ff_hot).
+
+.. figure:: frequency_coarse.png
+
+   Frequency against coarse code at fine 32: model lines (driven at 0.9 Vpp)
+   and transistor transients (points, at DAC code 10), ``make model-records``.
+
+The phase noise at 1 MHz is led by two sources of about equal weight: the
+white channel noise of the pair near the carrier, which the class-C
+conduction keeps to the peaks of the swing where the ISF is small, and the
+flicker noise of the bias block's PB mirror (M3), which reaches the tank
+through the tail current and the mean of the ISF. Below about 1 MHz the
+flicker part rises at 30 dB a decade.
+
+.. figure:: phase_noise.png
+
+   Phase noise against offset at coarse 32, fine 32, DAC code 10, with the
+   five largest contributors at tt (model estimate, ``make model-records``).
+
+Search logic
+------------
+
+dco_search passes its self-checking Icarus testbench (start code and hold,
+one step per clock, done on ABOVE, saturation at code 15, done within 1 us,
+EN falling mid-search, an EN pulse shorter than a clock, ABOVE falling after
+done) with no failure, and shows no unknown output after reset. Through the
+kit's stock OpenROAD flow it is placed and routed with no violation, and its
+setup and hold slacks at the slow and fast corners, with a 5% derate, are in
+the table above.
+
+Layouts
+-------
+
+.. figure:: core_layout.png
+
+   Core: the pair interdigitated about one centroid, coupling capacitors and
+   gate resistors mirrored, dummy fingers.
+
+.. figure:: tail_dac_layout.png
+
+   Tail DAC: binary units in one common-centroid array with dummies, and the
+   10 pF tail capacitor.
+
+.. figure:: fine_array_layout.png
+
+   Fine array: 63 units in a gradient-cancelling thermometer order with a
+   ring of dummy units.
+
 Small margins
 -------------
 
@@ -400,18 +488,27 @@ Benches
      - envelope settling, overshoot and judging-edge error after one code step
    * - retune
      - stress and swing through a coarse change after the search
+   * - model
+     - model frequency against transistor transients at coarse 0, 32 and 63, and the phase-noise estimate
+   * - logic
+     - Icarus testbench and reset test of dco_search
+   * - flow
+     - OpenROAD flow of dco_search, slack at the slow and fast corners and violations
 
 The re-enable bench (reenable, EN low for 100 ns after a finished search,
 then high again) runs outside CI, at ss_cold and ff_hot, and its record is
 the design note "Re-enable after a finished search". The README gives the CPU
 time of the benches.
 
-Not yet built
--------------
+Stretch rows and open items
+---------------------------
 
-The Python model (frequency against code, and the phase-noise estimate from
-the impulse sensitivity function and .noise), the self-checking logic bench,
-the reset test and the OpenROAD run of the search logic, a planted circuit
-fault that moves a figure of the model and a planted fault in the search logic
-are not built yet. Phase noise is therefore not estimated. Frequency pushing,
-a stretch row, misses its 20 MHz/V (README, results section).
+- Phase noise at typical, stretch goal -118 dBc/Hz: met by the estimate
+  (table above).
+- Frequency pushing, stretch goal 20 MHz/V: missed (README, results section).
+  It is printed and gates nothing.
+- Tail DAC margin at the crossing of ss devices, 1.08 V, 85 C and bcs
+  passives: unmet, 86 mV against 100 mV, after three attempts (above).
+- No planted circuit fault yet moves a figure of the model past its limit.
+  Four slips were tried (design note "Planted fault for the model"). The
+  item stays open in signoff/pending.

@@ -86,7 +86,7 @@ The landed design was read again as netlists and waveforms, with search runs
 at extra coarse codes and VTH settings, and the plan for the drawn cores, the
 model and the logic was read with it. Each case below but the last was seen in
 a run and is now covered by a row or a recorded run; the last was found in the
-plan for the model, which is not built yet.
+plan for the model and is covered by the model's own checks and tests.
 
 .. list-table::
    :header-rows: 1
@@ -118,5 +118,5 @@ plan for the model, which is not built yet.
      - The clean-clone CI time in the README, and its table of the CPU time of each bench
    * - A 1% charge moves the phase by about 10 mrad, while the 20 ps step of the whole-DCO benches lags about 6 mrad a cycle and each pulse's breakpoints change the step, so an ISF taken at that step is not resolved
      - medium
-     - The ISF run injects each charge as a plus and minus pair and takes half the difference, with pulses that add no breakpoints and a largest step of 3 ps or less around them
-     - Not built yet: the model bench and its tests (a zero charge, and a doubled charge) come with the Python model; signoff/pending holds phase_noise and model_agreement
+     - The ISF run injects each charge as a plus and minus pair into two equal oscillators and takes half the difference, with Gaussian charges that add no breakpoints and a breakpoint grid that holds the step at 3 ps or less over each. The same runs showed that the 20 ps step itself reads the frequency 0.44% low, so the agreement transients run at 5 ps (design notes "Step control around the ISF charges" and "Transient frequency at the benches' 20 ps step")
+     - The model bench checks each charge's integral and the largest step next to it (1.6 ps); tests/test_model_sim.py shows an ISF under 5% of its peak for zero charge and twice the phase step for twice the charge

@@ -1,7 +1,7 @@
 Model records
 =============
 
-Written by ``make model-records`` (model/records.py) from the model bench run of 1d922ba at tt, ss_cold and ff_hot, with the extracted core, tail DAC and fine array. Every figure here comes from the Python model, and every phase-noise figure is an estimate.
+Written by ``make model-records`` (model/records.py) from the model bench run of a92bfaa at tt, ss_cold and ff_hot, with the extracted core, tail DAC and fine array. Every figure here comes from the Python model, and every phase-noise figure is an estimate.
 
 Frequency against coarse code
 -----------------------------

@@ -12,7 +12,10 @@ raises the DAC code one step per 25 MHz clock until a peak detector and a
 clocked comparator report the swing above about 0.83 Vpp. Two AC-coupled
 inverter buffers drive the divider. The core pair, the tail DAC with its
 capacitor and the fine array are drawn in Magic, and every whole-DCO row is
-judged on their extracted netlists.
+judged on their extracted netlists. A Python model gives the frequency at any
+code and an estimate of the phase noise from the impulse sensitivity function
+and .noise, and the search logic has its own testbench, reset test and
+OpenROAD flow.
 
 ```
                   VDD (centre tap)
@@ -40,8 +43,10 @@ benches use the extracted netlists of the core, tail DAC and fine array
 (capacitance to substrate and between nets, with the fingers of each device
 joined again by layout/merge.py, and in the fine array the capacitors under
 0.1 fF or to a stiff net lumped to VSS by layout/lump.py) and the schematic
-netlists of the other blocks. No figure comes from the Python model, which is
-not built yet. The configurations of the core and the tail DAC take the other
+netlists of the other blocks. The model rows come from the Python model, whose block runs use the
+same netlists, and every phase-noise figure is an estimate. The logic and
+flow rows come from the RTL in Icarus and from the routed search logic. The
+configurations of the core and the tail DAC take the other
 blocks from their schematics, except the fine array, which enters every deck
 that does not list it through its lumped extracted netlist.
 
@@ -117,6 +122,8 @@ failures included, to doc/:
 | `make crossings` | each block's shortest bench at the crossings of supply, temperature and passive corners | "Runs at the crossings" |
 | `make worst CORNER=ss_bcs_hot` | whole-DCO start-up and search at the worst crossing | "Whole-DCO runs at the worst crossing" |
 | `make reenable` | EN low for 100 ns after a finished search, then the search again, at ss_cold and ff_hot | "Re-enable after a finished search" |
+| `make model-records` | the model bench at tt, ss_cold and ff_hot, then frequency at every coarse code and phase noise from 10 kHz to 10 MHz | doc/model_records.rst, doc/frequency_coarse.png, doc/phase_noise.png |
+| `make search-plot` | one search at tt, coarse 32 | doc/search_transient.png |
 
 The crossings showed a tail margin under 100 mV with slow devices and fast
 passives at 85 C: 86 mV once NB is released. The specification sets the
@@ -136,7 +143,10 @@ typical, reads as missed at coarse 16 (2.66 GHz) in that record.
 
 The project needs the `signoff` command (the project's sign-off, on PATH),
 ngspice 45 with d_cosim, Icarus Verilog, xschem, Magic, a Python with
-KLayout's module in `PYTHON_EXE`, and the IHP SG13G2 kit under `PDK_ROOT`.
+KLayout's module in `PYTHON_EXE`, OpenROAD-flow-scripts under `FLOW_HOME`
+with OpenROAD, Yosys and KLayout on PATH, and the IHP SG13G2 kit under
+`PDK_ROOT`. The records of the model and the search plot also need
+matplotlib.
 Only a last line of `SIGNOFF PASS` from `signoff run` is signed off;
 `SIGNOFF OPEN` means that every failing item is on the list of open items in
 `signoff/pending`.
@@ -189,10 +199,15 @@ figure is their mean.
 | core | startup | ss_cold, coarse 39 | 1 | 79 |
 | tail_dac | tail | ss_cold | 1 | 108 |
 | fine_array | fine_step | tt | 1 | 68 |
+| dco | model | tt, ss_cold, ff_hot | 3 | 153, 130, 143 |
+| dco | logic | one run, no corner | 1 | 1.4 |
+| dco | flow | one run, no corner | 1 | 66 |
 
 The planted fault detector_replica_sink reruns the trip row at its three
 corners (about 3 CPU minutes); core_gate_strap_via reruns the core's LVS
-(seconds).
+(seconds); search_sync_first_stage reruns the logic bench (about 3 CPU
+seconds with its copy). The model times are of commit a92bfaa's algorithm
+run outside signoff with the same netlists, one corner at a time.
 
 ## Files
 
@@ -202,7 +217,9 @@ corners (about 3 CPU minutes); core_gate_strap_via reruns the core's LVS
 | spice/ | the level above (`dco`) and the coil model |
 | layout/ | one Magic script per drawn block, and the GDS, merge, lump and picture helpers |
 | rtl/ | the search logic |
-| bench/ | ngspice benches, their post scripts, the measurement code and the records of the runs outside CI |
+| model/ | the Python model, its decks and its records |
+| flow/ | the OpenROAD configuration, constraints and run script of the search logic |
+| bench/ | ngspice benches, their post scripts, the measurement code, the logic testbenches and the records of the runs outside CI |
 | signoff/ | sign-off configurations, the locked limits and the open items |
 | tests/ | unit tests, their cases and the planted faults |
 | doc/ | the datasheet, design notes, layout pictures, the review table and one note per design failure |
