@@ -59,8 +59,10 @@ to the tank at baseband, whose sign .noise does not give. Three probe
 resistors on each noise terminal of the largest devices give it; a device left
 unsigned counts as if every bias point added in phase, which can only
 overstate. Every noise source of the circuit counts, the kit's poly resistors
-included (tests/test_model_sim.py shows that an rppd gives 4kT/R), and the
-coil's loss enters through its series resistors.
+included (tests/test_model_sim.py shows that an rppd gives 4kT/R). The coil is
+out of the frozen runs, so its loss enters as 4kT Re(Y_coil) at the carrier,
+stationary; its baseband noise only circulates through the coil, which shorts
+the tank there.
 
 Checks
 ------

@@ -19,6 +19,7 @@ BIAS_POINTS = 12           # evenly spaced along the cycle
 MISFIT = 0.05              # largest rms misfit of the ISF's Fourier series, share of its peak
 SIGNED_BELOW = 10          # dB under the white part that the unsigned baseband remainder must lie
 SIGNED_NODES = 40
+COIL = "coil loss"
 
 
 def capacitance(banks, coarse, fine):
@@ -84,8 +85,9 @@ def sensitivity_function(setting, period):
             "fit": fit(grid), "points": points, "swing": swing, "largest_step": largest}
 
 
-def device_noise(setting, sampled):
-    """Noise of every device at each bias point, weighted by the fitted ISF there."""
+def device_noise(setting, sampled, coil):
+    """Noise of every device at each bias point, weighted by the fitted ISF there, and the
+    coil's loss."""
     grid, weight, points = sampled["grid"], sampled["fit"], sampled["points"]
     frequencies = {"low": OFFSET, "carrier": 1 / sampled["period"]}
     spice.run(setting, "noise", noise.deck(ISF_COARSE, FINE, CODE, points, frequencies), "noise at bias points")
@@ -122,7 +124,9 @@ def device_noise(setting, sampled):
         def at(node):
             return np.zeros(len(points)) if node in ("0", "vdd") else transfer[:, nodes.index(node)]
         signs = {name: at(plus) - at(minus) for name, (plus, minus) in chosen.items()}
-    return phase_noise.contributions(grid, weight, table, signs), signs
+    parts = phase_noise.contributions(grid, weight, table, signs)
+    parts[COIL] = phase_noise.coil_part(grid, weight, coil(1 / sampled["period"]).real, setting.temp)
+    return parts, signs
 
 
 def worst_error(rows):
@@ -137,7 +141,7 @@ def main():
         rows = frequency_agreement(setting, coil, banks)
         estimate = next(row["transient_hz"] for row in rows if row["coarse"] == ISF_COARSE)
         sampled = sensitivity_function(setting, 1 / estimate)
-        parts, signed = device_noise(setting, sampled)
+        parts, signed = device_noise(setting, sampled, coil)
     except (MeasureError, spice.SimulationError) as error:
         sys.exit(f"model: {error}")
 
@@ -151,6 +155,7 @@ def main():
                       "misfit": sampled["misfit"], "period_s": period, "swing_vpp": swing,
                       "charge_swing_c": charge_swing, "largest_step_s": sampled["largest_step"]},
               "bias_points": sampled["points"],
+              "coil_conductance_s": coil(1 / period).real, "temperature_c": setting.temp,
               "noise": {name: {"white": part[0], "baseband": part[1], "signed": name in signed}
                         for name, part in parts.items()},
               "signs": {name: list(sign) for name, sign in signed.items()},
@@ -168,7 +173,7 @@ def main():
           f"largest step next to a charge {sampled['largest_step'] * 1e12:.2f} ps")
     ranked = sorted(parts.items(), key=lambda item: -sum(item[1]))
     for name, (white, baseband) in ranked[:5]:
-        kind = "signed" if name in signed else "unsigned bound"
+        kind = "signed" if name in signed else "stationary" if name == COIL else "unsigned bound"
         print(f"phase noise estimate, contributor {name}: {phase_noise.ssb(white + baseband, OFFSET):.1f} dBc/Hz "
               f"at 1 MHz (white {phase_noise.ssb(white, OFFSET):.1f}, baseband "
               f"{phase_noise.ssb(baseband, OFFSET) if baseband > 0 else float('-inf'):.1f}, {kind})")

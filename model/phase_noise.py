@@ -41,6 +41,17 @@ def contributions(phases, sensitivity, table, signs=None):
     return parts
 
 
+BOLTZMANN = 1.380649e-23
+
+
+def coil_part(phases, sensitivity, conductance, temperature):
+    """The coil's loss, which the frozen runs leave out with the coil: 4kT Re(Y) of the coil
+    at the carrier, stationary. Its baseband noise only circulates through the coil, which
+    shorts the tank there, so it adds no baseband part."""
+    density = 4 * BOLTZMANN * (temperature + 273.15) * conductance
+    return cycle_average(phases, sensitivity ** 2 * density), 0.0
+
+
 def ssb(numerator, offset):
     """L(offset) in dBc/Hz from the summed numerator."""
     if numerator <= 0:

@@ -69,6 +69,8 @@ def offset_sweep(setting, record):
             rows["low"] = rows.pop(f"offset{index}")
         signs = {name: np.array(sign) for name, sign in record.get("signs", {}).items()}
         parts = phase_noise.contributions(grid, fit(grid), table, signs)
+        parts[bench.COIL] = phase_noise.coil_part(grid, fit(grid), record["coil_conductance_s"],
+                                                  record["temperature_c"])
         sweep[offset] = {name: phase_noise.ssb(white + baseband, offset) for name, (white, baseband) in parts.items()
                          if white + baseband > 0}
         sweep[offset]["total"] = phase_noise.ssb(sum(sum(part) for part in parts.values()), offset)

@@ -240,3 +240,13 @@ def test_phase_noise_of_a_known_white_source():
     expected = 10 * math.log10(0.5 * 1e-22 / (2 * charge_swing ** 2 * (2 * math.pi * 1e6) ** 2))
     assert baseband == 0
     assert phase_noise.ssb(white, 1e6) == pytest.approx(expected, abs=0.01)
+
+
+def test_coil_loss_as_tank_noise():
+    # 4kT/R of the coil's parallel loss at 27 C, under a sine ISF of peak 1/q_max
+    phases = np.linspace(0, 2 * math.pi, 24, endpoint=False)
+    charge_swing = 1.2e-12
+    white, baseband = phase_noise.coil_part(phases, np.cos(phases) / charge_swing, 1 / 274, 27)
+    density = 4 * 1.380649e-23 * 300.15 / 274
+    assert baseband == 0
+    assert white == pytest.approx(0.5 * density / charge_swing ** 2, rel=1e-9)

@@ -11,8 +11,8 @@ The sign now comes from three probe resistors on each noise terminal of the
 largest contributors, in one more .noise run at each bias point. One probe's
 noise enters the node, one enters the node and the output, and one only the
 output, so the real part of the node's transfer follows from the three.
-Signed, the bias mirror's PMOS leads at -126.3 dBc/Hz and the estimate is
--120.8 dBc/Hz at tt. The AC transfer of a test current gave the same value,
+Signed, the bias mirror's PMOS gives -126.3 dBc/Hz at tt, about as much as
+each transistor of the pair. The AC transfer of a test current gave the same value,
 at ten times the CPU time. The rest stays an upper bound, 10 dB under the
 white part.
 
