@@ -398,11 +398,11 @@ corner and the fine range over every coarse step, narrowest 1.65 coarse steps
    Frequency against coarse code at fine 32: model lines (driven at 0.9 Vpp)
    and transistor transients (points, at DAC code 10), ``make model-records``.
 
-The phase noise at 1 MHz is led by two sources of about equal weight: the
-white channel noise of the pair near the carrier, which the class-C
-conduction keeps to the peaks of the swing where the ISF is small, and the
-flicker noise of the bias block's PB mirror (M3), which reaches the tank
-through the tail current and the mean of the ISF. Below about 1 MHz the
+The phase noise at 1 MHz is led by three sources of about equal weight: the
+coil's loss, the white channel noise of the pair near the carrier, which the
+class-C conduction keeps to the peaks of the swing where the ISF is small,
+and the flicker noise of the bias block's PB mirror (M3), which reaches the
+tank through the tail current and the mean of the ISF. Below about 1 MHz the
 flicker part rises at 30 dB a decade.
 
 .. figure:: phase_noise.png

@@ -1,7 +1,7 @@
 Model records
 =============
 
-Written by ``make model-records`` (model/records.py) from the model bench run of a92bfaa at tt, ss_cold and ff_hot, with the extracted core, tail DAC and fine array. Every figure here comes from the Python model, and every phase-noise figure is an estimate.
+Written by ``make model-records`` (model/records.py) from the model bench run of 0e0924b at tt, ss_cold and ff_hot, with the extracted core, tail DAC and fine array. Every figure here comes from the Python model, and every phase-noise figure is an estimate.
 
 Frequency against coarse code
 -----------------------------
@@ -49,31 +49,31 @@ Estimates at coarse 32, fine 32, DAC code 10, in dBc/Hz.
      - ss_cold
      - ff_hot
    * - 10 kHz
-     - -67.9
+     - -67.8
      - -67.4
-     - -76.6
+     - -76.1
    * - 30 kHz
-     - -81.9
-     - -81.4
-     - -89.4
+     - -81.6
+     - -81.2
+     - -88.4
    * - 100 kHz
-     - -96.5
-     - -96.2
-     - -102.1
+     - -96.0
+     - -95.6
+     - -100.6
    * - 300 kHz
-     - -108.8
-     - -108.6
-     - -112.5
+     - -107.9
+     - -107.6
+     - -110.7
    * - 1000 kHz
-     - -120.9
-     - -120.7
-     - -123.3
+     - -119.5
+     - -119.3
+     - -121.4
    * - 3000 kHz
-     - -131.0
-     - -130.9
-     - -133.0
+     - -129.5
+     - -129.3
+     - -131.1
    * - 10000 kHz
-     - -142.0
-     - -141.8
-     - -143.5
+     - -140.3
+     - -140.1
+     - -141.6
 
