@@ -243,6 +243,12 @@ section). The README table gives the worst case and where it occurs.
      - LSB
      - at most 0.5 LSB
      - extracted fine array
+   * - Phase noise at 1 MHz offset, model estimate from ISF and .noise
+     - -121.44
+     - -119.31
+     - dBc/Hz
+     - at most -112 dBc/Hz
+     - model, from block runs of the extracted core, tail DAC and fine array and schematic others
    * - Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance
      - 87.286
      - 125.69
@@ -291,6 +297,42 @@ section). The README table gives the worst case and where it occurs.
      - mW
      - at most 6 mW
      - extracted core, tail DAC and fine array; other blocks schematic
+   * - Largest model frequency error against transistor transients
+     - 0.1575
+     - 0.2281
+     - %
+     - at most 0.5 %
+     - model, from block runs of the extracted core, tail DAC and fine array and schematic others
+   * - Self-checking search bench, Icarus
+     - 0
+     - 0
+     - count
+     - at most 0
+     - RTL in Icarus
+   * - Outputs unknown after reset, Icarus
+     - 0
+     - 0
+     - count
+     - at most 0
+     - RTL in Icarus
+   * - Worst setup slack at the slow and fast corners, 5% derate
+     - 2.1882
+     - 2.1882
+     - ns
+     - at least 0 ns
+     - ORFS routed layout of the search logic
+   * - Worst hold slack at the slow and fast corners, 5% derate
+     - 0.1314
+     - 0.1314
+     - ns
+     - at least 0 ns
+     - ORFS routed layout of the search logic
+   * - Routing and DRC violations of the routed logic
+     - 0
+     - 0
+     - count
+     - at most 0
+     - ORFS routed layout of the search logic
    * - Differential swing at which the comparator trips, real bias and buffers, through the tank impedance
      - 0.82444
      - 0.82817
@@ -503,9 +545,9 @@ time of the benches.
 Stretch rows and open items
 ---------------------------
 
-- Phase noise at typical, stretch goal -118 dBc/Hz: met by the estimate
-  (table above).
-- Frequency pushing, stretch goal 20 MHz/V: missed (README, results section).
+- Phase noise at typical, stretch goal -118 dBc/Hz: met by the estimate,
+  -119.55 dBc/Hz.
+- Frequency pushing, stretch goal 20 MHz/V: missed, 39.5 MHz/V at ss_cold.
   It is printed and gates nothing.
 - Tail DAC margin at the crossing of ss devices, 1.08 V, 85 C and bcs
   passives: unmet, 86 mV against 100 mV, after three attempts (above).

@@ -35,7 +35,7 @@ OpenROAD flow.
 
 ## Results
 
-Figures from `make test` on a clean clone of commit 6868092 (.ci/run, 2026-12-22), the
+Figures from `make test` on a clean clone of commit b772cce (.ci/run, 2026-12-23), the
 sign-off of the three drawn blocks and of the whole DCO. Worst is the figure
 closest to or beyond its limit over the corners, codes and samples that the
 row names. The Netlists column says what each row simulated: the whole-DCO
@@ -60,7 +60,7 @@ that does not list it through its lumped extracted netlist.
 | dco | Largest fine step at the top of the band, from AC capacitance | at most 500 kHz | 373.43 kHz | ss_cold | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Fine range over the largest coarse step, from AC capacitance | at least 1.5 LSB | 1.659 LSB | ff_hot | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Fine-bank DNL magnitude without trim, fixed-seed mismatch | at most 0.5 LSB | 0.028295 LSB | tt sample 16 | extracted fine array | met |
-| dco | Phase noise at 1 MHz offset, model estimate from ISF and .noise | at most -112 dBc/Hz | none |  | model | not built yet |
+| dco | Phase noise at 1 MHz offset, model estimate from ISF and .noise | at most -112 dBc/Hz | -119.31 dBc/Hz | ss_cold | model, from block runs of the extracted core, tail DAC and fine array and schematic others | met |
 | dco | Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance | at most 200 ns | 125.69 ns | ss_cold coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Settled differential swing at the start code | at most 0.8 Vpp | 0.74489 Vpp | ff_hot coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Differential swing after the search | at least 0.8, at most 1 Vpp | 0.95663 Vpp | tt coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
@@ -69,12 +69,12 @@ that does not list it through its lumped extracted netlist.
 | dco | Enable to the end of the search | at most 1000 ns | 555.08 ns | ss_cold coarse=16 | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Tail DAC Vds beyond Vdsat from enable, full-scale code, lowest tank impedance, minimum over the run | at least 100 mV | 147.23 mV | ss_cold | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Total power after the search, coarse 32, buffer included | at most 6 mW | 5.6731 mW | tt coarse=32 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Largest model frequency error against transistor transients | at most 0.5 % | none |  | model | not built yet |
-| dco | Self-checking search bench, Icarus | at most 0 | none |  | logic | not built yet |
-| dco | Outputs unknown after reset, Icarus | at most 0 | none |  | logic | not built yet |
-| dco | Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | none |  | flow | not built yet |
-| dco | Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | none |  | flow | not built yet |
-| dco | Routing and DRC violations of the routed logic | at most 0 | none |  | flow | not built yet |
+| dco | Largest model frequency error against transistor transients | at most 0.5 % | 0.2281 % | ff_hot | model, from block runs of the extracted core, tail DAC and fine array and schematic others | met |
+| dco | Self-checking search bench, Icarus | at most 0 | 0 | tt | RTL in Icarus | met |
+| dco | Outputs unknown after reset, Icarus | at most 0 | 0 | tt | RTL in Icarus | met |
+| dco | Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 2.1882 ns | tt | ORFS routed layout of the search logic | met |
+| dco | Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1314 ns | tt | ORFS routed layout of the search logic | met |
+| dco | Routing and DRC violations of the routed logic | at most 0 | 0 | tt | ORFS routed layout of the search logic | met |
 | dco | Differential swing at which the comparator trips, real bias and buffers, through the tank impedance | at least 0.812, at most 0.843 Vpp | 0.82444 Vpp | ss_cold | schematic | met |
 | dco | Trip swing under fixed-seed mismatch, mean and 3 sigma within the window that lands inside 0.8 to 1.0 Vpp | at least 0.8, at most 0.855 Vpp | 0.81326 Vpp | tt, 3sigma of 30 samples | schematic | met |
 | dco | Envelope settling to within 2% after a DAC code step | at most 10 ns | 5.5098 ns | ff_hot coarse=16 step=8 | extracted core, tail DAC and fine array; other blocks schematic | met |
@@ -96,7 +96,12 @@ that does not list it through its lumped extracted netlist.
 <!-- end of results -->
 
 The stretch rows are printed and gate nothing: frequency pushing reaches
-36.4 MHz/V at ss_cold against 20 MHz/V, and phase noise is not estimated yet.
+39.5 MHz/V at ss_cold against 20 MHz/V (36.4 MHz/V in the run of 6868092, with
+the same netlists), and the phase noise at typical is estimated at
+-119.55 dBc/Hz against -118 dBc/Hz. The model's phase-noise figures are
+estimates. The open items are the planted circuit fault that should move a
+model figure, for which four slips were tried (design note "Planted fault for
+the model"), and the tail margin at one crossing (below).
 
 ## Drawn blocks
 
@@ -166,15 +171,16 @@ builds the netlists, the layouts with their extracted, merged and lumped netlist
 compiled search logic and the stress probes into `build/`, which is never
 committed. `make pictures` draws the layout pictures in doc/.
 
-The clean-clone run of `.ci/run` named in the results section took 45 minutes
-(2713 s) on eight cores of this machine, with nothing else running; the run of
-7fc3273 before it, with the same netlists, took 2634 s and gave the same
-figures. The
-previous design's clean-clone run took 2593 s here and 2553 s on the machine
+The clean-clone run of `.ci/run` named in the results section took 43 minutes
+(2598 s) on eight cores of this machine, with nothing else running, and ended
+with SIGNOFF PASS for the core, the tail DAC, the fine array and the whole
+DCO. The run of 6868092 before the model, logic and flow took 2713 s here,
+and the previous design's run took 2593 s here and 2553 s on the machine
 that landed it, so the two run at about the same speed, and this run stays
 under the 90 minutes aimed for and the 120 minutes past which CI refuses a
 run. The whole-DCO search (about 6.5 CPU minutes a run, 37 runs) and the two
-retune runs (about 9.5 CPU minutes each) take most of it.
+retune runs (about 9.5 CPU minutes each) take most of it; the model bench
+adds about 2.5 CPU minutes at each of its three corners.
 
 CPU time of one run of each bench, user and system time of
 `signoff sim CONFIG BENCH --corner CORNER` on commit 6868092, single-threaded
