@@ -19,6 +19,12 @@ tt, ss_cold and ff_hot:
   0.5 um. The bias mirror's flicker rose by 4 dB, but the mirrors' currents
   moved too, and the estimate reached only -117.8 dBc/Hz at ss_cold.
 
-The estimate is led by the pair's white noise and the bias mirror's flicker
-through the ISF's mean, and none of these moves either by the 9 dB that the
-limit leaves. The fault stays open in signoff/pending.
+These runs were made before the coil's loss entered the estimate, which now
+reads -119.3 dBc/Hz at ss_cold and leaves 7.3 dB to the limit. A slip that
+adds loss to the tank cannot close that gap. Loss L times the tank's own
+raises the noise L times and, at a fixed DAC code, cuts the swing L times,
+so the estimate moves by 20 log L, but the class-C pair stopped oscillating
+at code 10 once the current was halved, which is about L = 1.6 and 4 dB. A
+slip that could move it must add noise without loss, which leaves the
+flicker of the bias mirrors, and it would need about 20 times less gate area
+there at the same currents. The fault stays open in signoff/pending.
