@@ -1,5 +1,7 @@
 import textwrap
 
+from .spice import ROOT
+
 FINE_UNITS = 63
 PARAMETERS = ".param vth=0.732 iref=20u\n"
 
@@ -8,15 +10,13 @@ def bit(value, k):
     return f"floor({value}/{2 ** k})-2*floor({value}/{2 ** (k + 1)})"
 
 
-def code_sources(coarse="coarse", fine="fine", code="code"):
-    """Static logic levels through 1 kohm for the DAC, coarse and fine codes."""
+def code_sources(code="code"):
+    """Static logic levels through 1 kohm for the DAC code, and the benches' own coarse and
+    fine code sources, which read the subcircuit's coarse and fine."""
     lines = []
     for k in range(3, -1, -1):
         lines += [f"vd{k} d{k}_src 0 {{vdd*({bit(code, k)})}}", f"rd{k} d{k}_src d{k} 1k"]
-    for k in range(5, -1, -1):
-        lines += [f"vc{k} c{k}_src 0 {{vdd*({bit(coarse, k)})}}", f"rc{k} c{k}_src c{k} 1k"]
-    for k in range(FINE_UNITS - 1, -1, -1):
-        lines += [f"vf{k} f{k}_src 0 {{vdd*({fine}>{k})}}", f"rf{k} f{k}_src f{k} 1k"]
+    lines += [f".include {ROOT / 'bench/coarse_code.spice'}", f".include {ROOT / 'bench/fine_code.spice'}"]
     return "\n".join(lines) + "\n"
 
 

@@ -115,6 +115,13 @@ def check_steps(time, shape, centres, width=WIDTH, window=WINDOW, max_step=MAX_S
     return largest
 
 
+def nearest(times, others):
+    """For each of times, the closest of the sorted others."""
+    index = np.clip(np.searchsorted(others, times), 1, len(others) - 1)
+    index -= (times - others[index - 1]) < (others[index] - times)
+    return others[index]
+
+
 def phase_difference(time, a, b):
     """Phase of a less phase of b (rad) at each crossing of a, both edges, and its times.
     A later crossing of a is a phase lag."""
@@ -124,9 +131,7 @@ def phase_difference(time, a, b):
         if len(ta) < 4 or len(tb) < 4:
             raise MeasureError(f"fewer than 4 {edge} crossings")
         period = np.median(np.diff(ta))
-        nearest = np.clip(np.searchsorted(tb, ta), 1, len(tb) - 1)
-        nearest -= (ta - tb[nearest - 1]) < (tb[nearest] - ta)
-        shift = ta - tb[nearest]
+        shift = ta - nearest(ta, tb)
         if np.any(np.abs(shift) > 0.25 * period):
             raise MeasureError("the two oscillators are more than a quarter cycle apart")
         times.append(ta)
@@ -146,9 +151,7 @@ def sensitivity(time, a, b, shape, count, charge, spacing=SPACING):
     others = crossings(time, b, 0.0, "rise")
     if len(others) < 2:
         raise MeasureError("the second oscillator has no rising crossings")
-    nearest = np.clip(np.searchsorted(others, rises), 1, len(others) - 1)
-    nearest -= (rises - others[nearest - 1]) < (others[nearest] - rises)
-    rises = 0.5 * (rises + others[nearest])  # the phase midway between the two
+    rises = 0.5 * (rises + nearest(rises, others))  # the phase midway between the two
     if time[-1] < centres[-1] + spacing * period:
         raise MeasureError("the run ends before the phase after the last charge settles")
     at, difference = phase_difference(time, a, b)

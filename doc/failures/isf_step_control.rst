@@ -20,3 +20,5 @@ tenth of a cycle apart, because the run's own integration error shifts it by
 0.4%. The charges now walk 10.618 periods apart, so that they still spread
 round the cycle for any such error, and the bench fails if they leave more
 than a quarter of the cycle unsampled.
+
+The figures here come from runs of the model's decks on the working tree between 1d922ba and a92bfaa, with the extracted core, tail DAC and fine array and the schematics of the other blocks, at tt, coarse 32, fine 32 and DAC code 10 unless another corner is named.

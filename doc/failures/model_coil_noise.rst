@@ -11,3 +11,5 @@ The coil is a passive network at one temperature, so its short-circuit noise
 current across the tank is 4kT Re(Y_coil) at the carrier, from the same AC
 sweep that gives its admittance to the frequency model. It is added as a
 stationary source under the ISF.
+
+The figures come from model-bench runs of the tree that became 0e0924b, before and after the change, with the extracted core, tail DAC and fine array.

@@ -14,3 +14,5 @@ again. The active blocks then add 288 fF in place of 278 fF, and the model
 came within 0.03% of the same transient. The banks are still taken from AC
 runs with the nodes at VDD, which leaves about 10 fF at coarse 32 and a
 model that reads about 0.15% high.
+
+The figures here come from runs of the model's decks on the working tree between 1d922ba and a92bfaa, with the extracted core, tail DAC and fine array and the schematics of the other blocks, at tt, coarse 32, fine 32 and DAC code 10 unless another corner is named.

@@ -28,3 +28,5 @@ at code 10 once the current was halved, which is about L = 1.6 and 4 dB. A
 slip that could move it must add noise without loss, which leaves the
 flicker of the bias mirrors, and it would need about 20 times less gate area
 there at the same currents. The fault stays open in signoff/pending.
+
+Each slip was run through signoff sim on a patched copy of a92bfaa's tree (model bench, every corner), with the extracted core, tail DAC and fine array and the patched schematics.

@@ -16,7 +16,14 @@ each transistor of the pair. The AC transfer of a test current gave the same val
 at ten times the CPU time. The rest stays an upper bound, 10 dB under the
 white part.
 
+Reading the noise tables first took 86 s a corner, because each of some
+20,000 vectors was compared with every other to find the device totals. The
+totals are now found by looking up each name's prefixes in a set, in under a
+second.
+
 The ISF samples land at uneven phases, and a trapezoidal mean over them gave
 the cancelling baseband terms 13 dB apart between two runs. The bias points
 are now evenly spaced, and the ISF is read there from a Fourier series fitted
 to its samples.
+
+The figures here come from runs of the model's decks on the working tree between 1d922ba and a92bfaa, with the extracted core, tail DAC and fine array and the schematics of the other blocks, at tt, coarse 32, fine 32 and DAC code 10 unless another corner is named.

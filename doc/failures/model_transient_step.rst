@@ -13,3 +13,5 @@ shortened to 8 ns of settling and 7 ns of measurement after a kick that starts
 the tank near its settled swing. The bench figures that read a frequency at
 20 ps (coverage, search) carry the same 0.44% low bias; the band edges keep
 their margin with it.
+
+The figures here come from runs of the model's decks on the working tree between 1d922ba and a92bfaa, with the extracted core, tail DAC and fine array and the schematics of the other blocks, at tt, coarse 32, fine 32 and DAC code 10 unless another corner is named.
