@@ -35,7 +35,7 @@ OpenROAD flow.
 
 ## Results
 
-Figures from `make test` on a clean clone of commit b772cce (.ci/run, 2026-12-23), the
+Figures from `make test` on a clean clone of commit da0144c (.ci/run, 2026-12-23), the
 sign-off of the three drawn blocks and of the whole DCO. Worst is the figure
 closest to or beyond its limit over the corners, codes and samples that the
 row names. The Netlists column says what each row simulated: the whole-DCO
@@ -171,8 +171,8 @@ builds the netlists, the layouts with their extracted, merged and lumped netlist
 compiled search logic and the stress probes into `build/`, which is never
 committed. `make pictures` draws the layout pictures in doc/.
 
-The clean-clone run of `.ci/run` named in the results section took 43 minutes
-(2598 s) on eight cores of this machine, with nothing else running, and ended
+The clean-clone run of `.ci/run` named in the results section took 42 minutes
+(2523 s; the run of b772cce before it gave the same figures in 2598 s) on eight cores of this machine, with nothing else running, and ended
 with SIGNOFF PASS for the core, the tail DAC, the fine array and the whole
 DCO. The run of 6868092 before the model, logic and flow took 2713 s here,
 and the previous design's run took 2593 s here and 2553 s on the machine
