@@ -3,16 +3,12 @@ from waveform import MeasureError, envelope, logic_edge, post
 SETTLED = 0.5    # last share of each band's interval taken as settled
 
 
-def measure(table):
-    time = table["time"]
-    done = logic_edge(time, table["v(done)"], "done")
-    band = logic_edge(time, table["v(band)"], "band change")
-    if not done < band:
-        raise MeasureError("the band change is not after the search")
-    times, swings = envelope(time, table["v(outp)"] - table["v(outn)"])
+def band_change(time, tank, start, band):
+    """Settled swings before and after the change, which falls at band, and the largest swing after it."""
+    times, swings = envelope(time, tank)
     figures = {}
-    for name, start, stop in (("swing_from_vpp", done, band), ("swing_to_vpp", band, time[-1])):
-        part = swings[(times > start + SETTLED * (stop - start)) & (times < stop)]
+    for name, begin, stop in (("swing_from_vpp", start, band), ("swing_to_vpp", band, time[-1])):
+        part = swings[(times > begin + SETTLED * (stop - begin)) & (times < stop)]
         if len(part) < 10:
             raise MeasureError(f"too few cycles for {name}")
         figures[name] = part.mean()
@@ -21,6 +17,15 @@ def measure(table):
         raise MeasureError("too few cycles after the band change")
     figures["swing_peak_vpp"] = after.max()
     return figures
+
+
+def measure(table):
+    time = table["time"]
+    done = logic_edge(time, table["v(done)"], "done")
+    band = logic_edge(time, table["v(band)"], "band change")
+    if not done < band:
+        raise MeasureError("the band change is not after the search")
+    return band_change(time, table["v(outp)"] - table["v(outn)"], done, band)
 
 
 if __name__ == "__main__":

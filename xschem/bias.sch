@@ -42,49 +42,31 @@ C {lab_pin.sym} 820 -330 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=l14 lab=PB}
 C {lab_pin.sym} 820 -270 0 1 {name=l15 lab=NBD}
 C {lab_pin.sym} 820 -300 0 1 {name=l16 lab=VDD}
-T {135 uA, top quarter, lands below code 15 at coarse 15 slow and cold} 740 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M5 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {54 fingers, 135 uA at coarse 0 to 7: start code 8 at coarse 0 stays below 0.8 Vpp fast and hot} 740 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1000 -300 0 0 {name=M5 l=0.5u w=18u ng=9 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1020 -330 0 1 {name=l17 lab=VDD}
 C {lab_pin.sym} 980 -300 0 0 {name=l18 lab=PB}
 C {lab_pin.sym} 1020 -270 0 1 {name=l19 lab=Y4}
 C {lab_pin.sym} 1020 -300 0 1 {name=l20 lab=VDD}
-T {20 uA step for C4} 940 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M6 l=0.5u w=30u ng=15 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {9 fingers, 22.5 uA for C4} 940 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -300 0 0 {name=M6 l=0.5u w=34u ng=17 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 -330 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 1180 -300 0 0 {name=l22 lab=PB}
 C {lab_pin.sym} 1220 -270 0 1 {name=l23 lab=Y5}
 C {lab_pin.sym} 1220 -300 0 1 {name=l24 lab=VDD}
-T {37.5 uA step for C5} 1140 -250 0 0 0.2 0.2 {}
+T {17 fingers, 42.5 uA for C5: 85 in all at coarse 56 to 63, where coarse 63 must start slow and cold} 1140 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1000 0 0 0 {name=M7 l=0.13u w=24u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1020 -30 0 1 {name=l25 lab=Y4}
 C {lab_pin.sym} 980 0 0 0 {name=l26 lab=C4}
 C {lab_pin.sym} 1020 30 0 1 {name=l27 lab=NBD}
 C {lab_pin.sym} 1020 0 0 1 {name=l28 lab=VSS}
-T {24u: 20 uA within 20 mV at 1.08 V cold, with its source at NBD} 940 50 0 0 0.2 0.2 {}
+T {24u: 22.5 uA within 20 mV at 1.08 V cold, with its source at NBD} 940 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M8 l=0.13u w=48u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 -30 0 1 {name=l29 lab=Y5}
 C {lab_pin.sym} 1180 0 0 0 {name=l30 lab=C5}
 C {lab_pin.sym} 1220 30 0 1 {name=l31 lab=NBD}
 C {lab_pin.sym} 1220 0 0 1 {name=l32 lab=VSS}
-T {48u for 37.5 uA, near the density of M7} 1140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1400 -300 0 0 {name=M22 l=0.5u w=6u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1420 -330 0 1 {name=l33 lab=VDD}
-C {lab_pin.sym} 1380 -300 0 0 {name=l34 lab=PB}
-C {lab_pin.sym} 1420 -270 0 1 {name=l35 lab=Y6}
-C {lab_pin.sym} 1420 -300 0 1 {name=l36 lab=VDD}
-T {7.5 uA more for C5 C4 = 11 only} 1340 -250 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 0 0 0 {name=M23 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 -30 0 1 {name=l37 lab=Y6}
-C {lab_pin.sym} 1380 0 0 0 {name=l38 lab=C5}
-C {lab_pin.sym} 1420 30 0 1 {name=l39 lab=Y7}
-C {lab_pin.sym} 1420 0 0 1 {name=l40 lab=VSS}
-T {32u, twice the density of M7 as it stacks with M24} 1340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1400 250 0 0 {name=M24 l=0.13u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1420 220 0 1 {name=l41 lab=Y7}
-C {lab_pin.sym} 1380 250 0 0 {name=l42 lab=C4}
-C {lab_pin.sym} 1420 280 0 1 {name=l43 lab=NBD}
-C {lab_pin.sym} 1420 250 0 1 {name=l44 lab=VSS}
-T {matched to M23} 1340 300 0 0 0.2 0.2 {}
+T {48u for 42.5 uA, near the density of M7} 1140 50 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M9 l=0.5u w=40u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l45 lab=NBD}
 C {lab_pin.sym} 780 0 0 0 {name=l46 lab=NBD}
@@ -185,10 +167,72 @@ C {lab_pin.sym} 1620 -330 0 1 {name=l105 lab=VDD}
 C {lab_pin.sym} 1580 -300 0 0 {name=l106 lab=PB}
 C {lab_pin.sym} 1620 -270 0 1 {name=l107 lab=Y8}
 C {lab_pin.sym} 1620 -300 0 1 {name=l108 lab=VDD}
-T {12.5 uA for C3: the weak half of every quarter} 1540 -250 0 0 0.2 0.2 {}
+T {5 fingers, 12.5 uA for C3} 1540 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M26 l=0.13u w=16u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l109 lab=Y8}
 C {lab_pin.sym} 1580 0 0 0 {name=l110 lab=C3}
 C {lab_pin.sym} 1620 30 0 1 {name=l111 lab=NBD}
 C {lab_pin.sym} 1620 0 0 1 {name=l112 lab=VSS}
 T {16u, near the density of M7} 1540 50 0 0 0.2 0.2 {}
+T {LEG STEERING} 3020 -420 0 0 0.3 0.3 {}
+T {An off leg runs into a replica of the NB diode instead of stopping, so Y stays near NBD in both states and the overlap of the two switches shorts nothing} 3020 -380 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3100 -300 0 0 {name=M27 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3120 -330 0 1 {name=l113 lab=VDD}
+C {lab_pin.sym} 3080 -300 0 0 {name=l114 lab=C3}
+C {lab_pin.sym} 3120 -270 0 1 {name=l115 lab=C3B}
+C {lab_pin.sym} 3120 -300 0 1 {name=l116 lab=VDD}
+T {minimum inverter} 3040 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 -150 0 0 {name=M28 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 -180 0 1 {name=l117 lab=C3B}
+C {lab_pin.sym} 3080 -150 0 0 {name=l118 lab=C3}
+C {lab_pin.sym} 3120 -120 0 1 {name=l119 lab=VSS}
+C {lab_pin.sym} 3120 -150 0 1 {name=l120 lab=VSS}
+T {minimum inverter} 3040 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3100 0 0 0 {name=M29 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3120 -30 0 1 {name=l121 lab=Y8}
+C {lab_pin.sym} 3080 0 0 0 {name=l122 lab=C3B}
+C {lab_pin.sym} 3120 30 0 1 {name=l123 lab=NBX}
+C {lab_pin.sym} 3120 0 0 1 {name=l124 lab=VSS}
+T {2u for 12.5 uA} 3040 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3400 -300 0 0 {name=M30 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3420 -330 0 1 {name=l125 lab=VDD}
+C {lab_pin.sym} 3380 -300 0 0 {name=l126 lab=C4}
+C {lab_pin.sym} 3420 -270 0 1 {name=l127 lab=C4B}
+C {lab_pin.sym} 3420 -300 0 1 {name=l128 lab=VDD}
+T {minimum inverter} 3340 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 -150 0 0 {name=M31 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 -180 0 1 {name=l129 lab=C4B}
+C {lab_pin.sym} 3380 -150 0 0 {name=l130 lab=C4}
+C {lab_pin.sym} 3420 -120 0 1 {name=l131 lab=VSS}
+C {lab_pin.sym} 3420 -150 0 1 {name=l132 lab=VSS}
+T {minimum inverter} 3340 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 0 0 0 {name=M32 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 -30 0 1 {name=l133 lab=Y4}
+C {lab_pin.sym} 3380 0 0 0 {name=l134 lab=C4B}
+C {lab_pin.sym} 3420 30 0 1 {name=l135 lab=NBX}
+C {lab_pin.sym} 3420 0 0 1 {name=l136 lab=VSS}
+T {4u for 22.5 uA} 3340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3700 -300 0 0 {name=M33 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3720 -330 0 1 {name=l137 lab=VDD}
+C {lab_pin.sym} 3680 -300 0 0 {name=l138 lab=C5}
+C {lab_pin.sym} 3720 -270 0 1 {name=l139 lab=C5B}
+C {lab_pin.sym} 3720 -300 0 1 {name=l140 lab=VDD}
+T {minimum inverter} 3640 -250 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 -150 0 0 {name=M34 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -180 0 1 {name=l141 lab=C5B}
+C {lab_pin.sym} 3680 -150 0 0 {name=l142 lab=C5}
+C {lab_pin.sym} 3720 -120 0 1 {name=l143 lab=VSS}
+C {lab_pin.sym} 3720 -150 0 1 {name=l144 lab=VSS}
+T {minimum inverter} 3640 -100 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 0 0 0 {name=M35 l=0.13u w=8u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3720 -30 0 1 {name=l145 lab=Y5}
+C {lab_pin.sym} 3680 0 0 0 {name=l146 lab=C5B}
+C {lab_pin.sym} 3720 30 0 1 {name=l147 lab=NBX}
+C {lab_pin.sym} 3720 0 0 1 {name=l148 lab=VSS}
+T {8u for 42.5 uA} 3640 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4000 0 0 0 {name=M36 l=0.5u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4020 -30 0 1 {name=l149 lab=NBX}
+C {lab_pin.sym} 3980 0 0 0 {name=l150 lab=NBX}
+C {lab_pin.sym} 4020 30 0 1 {name=l151 lab=VSS}
+C {lab_pin.sym} 4020 0 0 1 {name=l152 lab=VSS}
+T {four DAC-unit fingers: 77.5 uA of off legs at coarse 0, near the density of M9} 3940 50 0 0 0.2 0.2 {}

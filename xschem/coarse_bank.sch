@@ -42,7 +42,7 @@ C {lab_pin.sym} 1200 -70 0 1 {name=l12 lab=VSS}
 T {matched to CGP5} 1280 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 40 0 0 {name=MS5 l=0.13u w=2112u ng=384 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 10 0 1 {name=l13 lab=SWP5}
-C {lab_pin.sym} 1180 40 0 0 {name=l14 lab=C5}
+C {lab_pin.sym} 1180 40 0 0 {name=l14 lab=G5}
 C {lab_pin.sym} 1220 70 0 1 {name=l15 lab=SWN5}
 C {lab_pin.sym} 1220 40 0 1 {name=l16 lab=VSS}
 T {2112u/0.13u ng=384: 32x bit 0} 1280 30 0 0 0.2 0.2 {}
@@ -85,7 +85,7 @@ C {lab_pin.sym} 2300 -70 0 1 {name=l36 lab=VSS}
 T {matched to CGP4} 2380 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 40 0 0 {name=MS4 l=0.13u w=1056u ng=192 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2320 10 0 1 {name=l37 lab=SWP4}
-C {lab_pin.sym} 2280 40 0 0 {name=l38 lab=C4}
+C {lab_pin.sym} 2280 40 0 0 {name=l38 lab=G4}
 C {lab_pin.sym} 2320 70 0 1 {name=l39 lab=SWN4}
 C {lab_pin.sym} 2320 40 0 1 {name=l40 lab=VSS}
 T {1056u/0.13u ng=192: 16x bit 0} 2380 30 0 0 0.2 0.2 {}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 3400 -70 0 1 {name=l60 lab=VSS}
 T {matched to CGP3} 3480 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3400 40 0 0 {name=MS3 l=0.13u w=528u ng=96 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 3420 10 0 1 {name=l61 lab=SWP3}
-C {lab_pin.sym} 3380 40 0 0 {name=l62 lab=C3}
+C {lab_pin.sym} 3380 40 0 0 {name=l62 lab=G3}
 C {lab_pin.sym} 3420 70 0 1 {name=l63 lab=SWN3}
 C {lab_pin.sym} 3420 40 0 1 {name=l64 lab=VSS}
 T {528u/0.13u ng=96: 8x bit 0} 3480 30 0 0 0.2 0.2 {}
@@ -171,7 +171,7 @@ C {lab_pin.sym} 4500 -70 0 1 {name=l84 lab=VSS}
 T {matched to CGP2} 4580 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 4500 40 0 0 {name=MS2 l=0.13u w=264u ng=48 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 4520 10 0 1 {name=l85 lab=SWP2}
-C {lab_pin.sym} 4480 40 0 0 {name=l86 lab=C2}
+C {lab_pin.sym} 4480 40 0 0 {name=l86 lab=G2}
 C {lab_pin.sym} 4520 70 0 1 {name=l87 lab=SWN2}
 C {lab_pin.sym} 4520 40 0 1 {name=l88 lab=VSS}
 T {264u/0.13u ng=48: 4x bit 0} 4580 30 0 0 0.2 0.2 {}
@@ -214,7 +214,7 @@ C {lab_pin.sym} 5600 -70 0 1 {name=l108 lab=VSS}
 T {matched to CGP1} 5680 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 5600 40 0 0 {name=MS1 l=0.13u w=132u ng=24 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 5620 10 0 1 {name=l109 lab=SWP1}
-C {lab_pin.sym} 5580 40 0 0 {name=l110 lab=C1}
+C {lab_pin.sym} 5580 40 0 0 {name=l110 lab=G1}
 C {lab_pin.sym} 5620 70 0 1 {name=l111 lab=SWN1}
 C {lab_pin.sym} 5620 40 0 1 {name=l112 lab=VSS}
 T {132u/0.13u ng=24: 2x bit 0} 5680 30 0 0 0.2 0.2 {}
@@ -257,7 +257,7 @@ C {lab_pin.sym} 6700 -70 0 1 {name=l132 lab=VSS}
 T {matched to CGP0} 6780 -110 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 6700 40 0 0 {name=MS0 l=0.13u w=66u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 6720 10 0 1 {name=l133 lab=SWP0}
-C {lab_pin.sym} 6680 40 0 0 {name=l134 lab=C0}
+C {lab_pin.sym} 6680 40 0 0 {name=l134 lab=G0}
 C {lab_pin.sym} 6720 70 0 1 {name=l135 lab=SWN0}
 C {lab_pin.sym} 6720 40 0 1 {name=l136 lab=VSS}
 T {66u/0.13u ng=12: Q near 150 on, 5.5u fingers} 6780 30 0 0 0.2 0.2 {}
@@ -355,3 +355,64 @@ C {lab_pin.sym} 6720 850 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 6720 820 0 1 {name=l196 lab=VSS}
 T {matched to MDP0} 6780 810 0 0 0.2 0.2 {}
 T {TURN-ON PULL-DOWNS: THE SWITCH CLOSES WITHOUT WAITING FOR THE RPPD} 1120 640 0 0 0.3 0.3 {}
+T {SWITCH GATES: SLOW ON, SO THE PULL-DOWNS EMPTY THE NODES BEFORE THE SWITCH CLOSES, AND FAST OFF} 1120 920 0 0 0.3 0.3 {}
+C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RG5 w=0.5e-6 l=2.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1200 970 0 1 {name=l197 lab=C5}
+C {lab_pin.sym} 1200 1030 0 1 {name=l198 lab=G5}
+T {2.2u, about 1.1 kohm: near 4 ns with the switch gate, so its overlap charge lands on an emptied node} 1280 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1150 0 0 {name=MDG5 l=0.13u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1120 0 1 {name=l199 lab=G5}
+C {lab_pin.sym} 1180 1150 0 0 {name=l200 lab=CB5}
+C {lab_pin.sym} 1220 1180 0 1 {name=l201 lab=VSS}
+C {lab_pin.sym} 1220 1150 0 1 {name=l202 lab=VSS}
+T {4u, as MDP5: takes the gate down at once when C5 falls} 1280 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 2300 1000 0 0 {name=RG4 w=0.5e-6 l=4.4e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 2300 970 0 1 {name=l203 lab=C4}
+C {lab_pin.sym} 2300 1030 0 1 {name=l204 lab=G4}
+T {4.4u, about 2.2 kohm: twice bit 5 for half its gate} 2380 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1150 0 0 {name=MDG4 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2320 1120 0 1 {name=l205 lab=G4}
+C {lab_pin.sym} 2280 1150 0 0 {name=l206 lab=CB4}
+C {lab_pin.sym} 2320 1180 0 1 {name=l207 lab=VSS}
+C {lab_pin.sym} 2320 1150 0 1 {name=l208 lab=VSS}
+T {2u, as MDP4} 2380 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 3400 1000 0 0 {name=RG3 w=0.5e-6 l=8.8e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 3400 970 0 1 {name=l209 lab=C3}
+C {lab_pin.sym} 3400 1030 0 1 {name=l210 lab=G3}
+T {8.8u, about 4.5 kohm: twice bit 4 for half its gate} 3480 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3400 1150 0 0 {name=MDG3 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3420 1120 0 1 {name=l211 lab=G3}
+C {lab_pin.sym} 3380 1150 0 0 {name=l212 lab=CB3}
+C {lab_pin.sym} 3420 1180 0 1 {name=l213 lab=VSS}
+C {lab_pin.sym} 3420 1150 0 1 {name=l214 lab=VSS}
+T {1u, as MDP3} 3480 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 4500 1000 0 0 {name=RG2 w=0.5e-6 l=17.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 4500 970 0 1 {name=l215 lab=C2}
+C {lab_pin.sym} 4500 1030 0 1 {name=l216 lab=G2}
+T {17.6u, about 9.0 kohm: twice bit 3 for half its gate} 4580 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 4500 1150 0 0 {name=MDG2 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 4520 1120 0 1 {name=l217 lab=G2}
+C {lab_pin.sym} 4480 1150 0 0 {name=l218 lab=CB2}
+C {lab_pin.sym} 4520 1180 0 1 {name=l219 lab=VSS}
+C {lab_pin.sym} 4520 1150 0 1 {name=l220 lab=VSS}
+T {0.5u, as MDP2} 4580 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 5600 1000 0 0 {name=RG1 w=0.5e-6 l=35e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 5600 970 0 1 {name=l221 lab=C1}
+C {lab_pin.sym} 5600 1030 0 1 {name=l222 lab=G1}
+T {35u, about 17.9 kohm: twice bit 2 for half its gate} 5680 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5600 1150 0 0 {name=MDG1 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 5620 1120 0 1 {name=l223 lab=G1}
+C {lab_pin.sym} 5580 1150 0 0 {name=l224 lab=CB1}
+C {lab_pin.sym} 5620 1180 0 1 {name=l225 lab=VSS}
+C {lab_pin.sym} 5620 1150 0 1 {name=l226 lab=VSS}
+T {0.5u, as MDP1} 5680 1140 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 6700 1000 0 0 {name=RG0 w=0.5e-6 l=70e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 6700 970 0 1 {name=l227 lab=C0}
+C {lab_pin.sym} 6700 1030 0 1 {name=l228 lab=G0}
+T {70u, about 35.7 kohm: twice bit 1 for half its gate} 6780 990 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6700 1150 0 0 {name=MDG0 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 6720 1120 0 1 {name=l229 lab=G0}
+C {lab_pin.sym} 6680 1150 0 0 {name=l230 lab=CB0}
+C {lab_pin.sym} 6720 1180 0 1 {name=l231 lab=VSS}
+C {lab_pin.sym} 6720 1150 0 1 {name=l232 lab=VSS}
+T {0.5u, as MDP0} 6780 1140 0 0 0.2 0.2 {}
