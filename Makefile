@@ -11,7 +11,7 @@ MERGED := $(LAYOUTS:layout/%.tcl=build/merged/%.spice)
 REDUCED := build/reduced/fine_array.spice
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layouts pictures rtl logic flow stress sim test unit signoff crossings worst reenable search-plot model-records clean
+.PHONY: all netlists layouts pictures rtl logic flow stress sim test unit signoff crossings worst reenable landing search-plot model-records clean
 .DELETE_ON_ERROR:
 .PRECIOUS: build/extracted/%.spice
 
@@ -76,21 +76,35 @@ doc/%_layout.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
 # MAIN JOB AND TESTS
+# One search at the nominal VTH of bench/dut.spice, not at the VTH of every row
+VTH := $(shell sed -n 's/^\.param vth=\([0-9.]*\).*/\1/p' bench/dut.spice)
+
 sim: all
-	signoff sim signoff/dco.toml search --corner tt --at coarse=32 --samples 0
+	@test -n "$(VTH)" || { echo "no .param vth in bench/dut.spice"; exit 1; }
+	signoff sim signoff/dco.toml search --corner tt --at coarse=32 --at vth=$(VTH) --samples 0
 
 unit: all
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration: the drawn blocks first, then the whole DCO. Each prints its
-# own verdict; the run fails if any of them fails.
+# Every configuration at the same time: the drawn blocks on one core each, the
+# whole DCO on all of them, since it holds nearly all the runs. Each prints its
+# own verdict, in this order once all have ended; the run fails if any fails.
 CONFIGS := $(LAYOUTS:layout/%.tcl=signoff/%.toml) signoff/dco.toml
+CORES ?= $(shell nproc)
 
 signoff: all
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+	@mkdir -p build/logs
+	status=0; \
+	for config in $(CONFIGS); do \
+	    cores=1; [ $$config = signoff/dco.toml ] && cores=$(CORES); \
+	    signoff run -j $$cores $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	for job in $$(jobs -p); do wait $$job || status=1; done; \
+	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
+	exit $$status
 
 test: unit
-	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	status=0; $(MAKE) --no-print-directory signoff || status=1; \
 	echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # DESIGN RUNS OUTSIDE CI
@@ -103,6 +117,10 @@ worst: all
 
 reenable: all
 	$(PYTHON) bench/record.py doc/reenable.rst reenable
+
+# The search's landing at every coarse code, trip at nominal and 3 sigma either side
+landing: all
+	$(PYTHON) bench/landing_record.py doc/landing_record.rst
 
 # The typical search from EN for the datasheet (doc/search_transient.png)
 search-plot: all

@@ -4,7 +4,7 @@
 .include cells.spice
 .include fine_code.spice
 
-.param vth=0.732 iref=20u dvdd=0 ten=0
+.param vth=0.709 iref=20u dvdd=0 ten=0
 
 * SUPPLY AND REFERENCES
 vsup vdd 0 {vdd+dvdd}

@@ -4,7 +4,7 @@ Trip point of the peak detector and comparator, driven through the tank impedanc
 .include coarse_code.spice
 
 * rtank scales the drive to the loaded tank's impedance, so the swing lands near its target.
-.param vth=0.732 iref=20u coarse=32 rtank=257 fdrive=2.4e9 first=0.83 step=0.032
+.param vth=0.709 iref=20u coarse=32 rtank=257 fdrive=2.4e9 first=0.83 step=0.032
 
 * SUPPLY AND REFERENCES
 vsup vdd 0 {vdd}
@@ -78,8 +78,8 @@ cenv env 0 0.3p
 .control
 set wr_singlescale
 set wr_vecnames
-save outp outn clk above vdd env
+save outp outn clk above vdd env pk ref
 run
-wrdata trip.txt v(outp) v(outn) v(clk) v(above) v(vdd)
+wrdata trip.txt v(outp) v(outn) v(clk) v(above) v(vdd) v(pk) v(ref)
 .endc
 .end

@@ -3,7 +3,7 @@ import textwrap
 from .spice import ROOT
 
 FINE_UNITS = 63
-PARAMETERS = ".param vth=0.732 iref=20u\n"
+PARAMETERS = ".param vth=0.709 iref=20u\n"
 
 
 def bit(value, k):

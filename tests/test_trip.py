@@ -44,7 +44,8 @@ def trip_table(threshold=0.8337, inverted=False, above_level=VDD, stop=312e-9, f
         high = np.where(decided == flip, ~high, high)
     above = np.where((decided >= 0) & high, above_level, 0.0)
     return {"time": time, "v(outp)": VDD + carrier, "v(outn)": VDD - carrier,
-            "v(clk)": clk, "v(above)": above, "v(vdd)": np.full_like(time, VDD)}
+            "v(clk)": clk, "v(above)": above, "v(vdd)": np.full_like(time, VDD),
+            "v(pk)": 0.6 + 0.16 * (vpp - threshold), "v(ref)": np.full_like(time, 0.6)}
 
 
 def cut(table, stop):
