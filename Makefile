@@ -11,7 +11,7 @@ MERGED := $(LAYOUTS:layout/%.tcl=build/merged/%.spice)
 REDUCED := build/reduced/fine_array.spice
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layouts pictures rtl logic flow stress sim test unit signoff crossings worst reenable landing search-plot model-records clean
+.PHONY: all netlists layouts pictures rtl logic flow stress sim test unit signoff crossings worst reenable landing band-changes search-plot model-records clean
 .DELETE_ON_ERROR:
 .PRECIOUS: build/extracted/%.spice
 
@@ -121,6 +121,12 @@ reenable: all
 # The search's landing at every coarse code, trip at nominal and 3 sigma either side
 landing: all
 	$(PYTHON) bench/landing_record.py doc/landing_record.rst
+
+# Direct band changes at ff_hot: a forced-code screen from the last code of each
+# eighth and from the coarse codes whose landing codes swing highest, then the
+# worst three with the search
+band-changes: all
+	$(PYTHON) bench/band_record.py doc/band_change_record.rst 0 48
 
 # The typical search from EN for the datasheet (doc/search_transient.png)
 search-plot: all

@@ -14,7 +14,7 @@ Coarse bank
 
 Each bit is one differential cell. The cell has a series MIM from each tank node
 to a switch node (SWPk, SWNk), a MIM from each switch node to VSS, and one NMOS
-switch between the two switch nodes with its gate on C[k]. An inverter per bit
+switch between the two switch nodes with its gate (Gk) fed from C[k]. An inverter per bit
 makes the complement CBk. Each switch node is tied to CBk through rppd, so the
 nodes sit at 0 V when the bit is on and at VDD when it is off. The two resistors
 of a cell meet at CBk in antiphase, so the inverter carries almost no RF current.
@@ -80,6 +80,16 @@ capacitance while NB already serves the new code. Each cell therefore has an
 NMOS pull-down on each switch node with its gate on C[k] (4u for bit 5, halved
 per bit down to 0.5u). The nodes reach 0 V within a few nanoseconds of turn-on,
 and the pull-downs add about 1 fF of junction to an off node.
+
+The switch gate itself is fed from C[k] through rppd (about 1.1 kohm for bit 5,
+doubled per bit to about 36 kohm for bit 0), which with the gate makes about
+4 ns, and an NMOS on CBk (MDGk, sized as the pull-downs) takes it down at once
+when the bit turns off. With the gate on C[k] directly, the switch's overlap
+charge lifted both switch nodes of a bit that turned on by about 87 mV while
+they still sat at VDD plus the coupled swing, and a band change from coarse 7
+to 56 at ff_hot reached 1.505 V there. The switch now closes after the
+pull-downs have emptied its nodes (note "Device voltage over 1.5 V through a
+band change from coarse 7 to 56").
 
 C_fix is two 9.5 um MIMs in antiparallel across OUTP and OUTN (0.27 pF
 differential), so each side carries one bottom plate. It was trimmed from

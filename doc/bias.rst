@@ -83,15 +83,20 @@ IREF flows into a 5u/4u NMOS diode. A matched device copies it into a PMOS
 diode (PB, eight fingers of 2u/0.5u at 2.5 uA each), and every current of the
 block is a number of these PMOS fingers.
 
-- NB comes from 54 fingers, five more through a switch on C3, eight more
-  through a switch on C4, 15 more through a switch on C5 and three more through
-  two switches in series when C5 and C4 are both high. They feed a diode of
-  eight DAC-unit fingers, and the unit is ten such fingers. Each coarse eighth
-  therefore has its own current, from 54 fingers at coarse 0 to 7 up to 85 at
-  coarse 56 to 63 (the C5 C4 C3 table below). The steps are set so that start
-  code 8 at the low-current end of each eighth still reaches 0.4 Vpp when slow
-  and cold, while at the high-current end it stays below 0.8 Vpp when fast and
-  hot. The leg switches are sized with their currents, since their source sits
+- NB comes from 54 fingers, five more through a switch on C3, nine more
+  through a switch on C4 and 17 more through a switch on C5. They feed a diode
+  of eight DAC-unit fingers, and the unit is ten such fingers. Each coarse
+  eighth therefore has its own current, from 54 fingers at coarse 0 to 7 up to
+  85 at coarse 56 to 63 (the C5 C4 C3 table below). The two end eighths are
+  set by start-up: start code 8 at coarse 63 must still reach 0.4 Vpp when
+  slow and cold, and at coarse 0 it must stay below 0.8 Vpp when fast and hot.
+  The binary steps between them follow the tank impedance at resonance, so a
+  DAC code kept through a band change swings about the same in the middle
+  eighths at ff_hot (note "Device voltage over 1.5 V through a band change
+  from coarse 7 to 56"). A leg that is switched off runs into a replica diode
+  (NBX, four DAC-unit fingers) rather than stopping, so its drain stays near
+  the diode node and NB moves by 1 to 2 mV beyond its final value on a band
+  change, against 10 mV when the leg stopped. The leg switches are sized with their currents, since their source sits
   on the diode node. The diode reaches the NB pin through 1 kohm of rppd,
   so NB settles in about 5 ns. A code step moves the DAC drains,
   whose gate-drain capacitance kicks NB, and a coarse eighth change moves NB
@@ -120,11 +125,11 @@ saturated.
      - 54
      - 59
    * - 01 (16 to 31)
-     - 62
-     - 67
+     - 63
+     - 68
    * - 10 (32 to 47)
-     - 69
-     - 74
+     - 71
+     - 76
    * - 11 (48 to 63)
      - 80
      - 85

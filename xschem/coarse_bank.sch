@@ -355,7 +355,7 @@ C {lab_pin.sym} 6720 850 0 1 {name=l195 lab=VSS}
 C {lab_pin.sym} 6720 820 0 1 {name=l196 lab=VSS}
 T {matched to MDP0} 6780 810 0 0 0.2 0.2 {}
 T {TURN-ON PULL-DOWNS: THE SWITCH CLOSES WITHOUT WAITING FOR THE RPPD} 1120 640 0 0 0.3 0.3 {}
-T {SWITCH GATES: SLOW ON, SO THE PULL-DOWNS EMPTY THE NODES BEFORE THE SWITCH CLOSES, AND FAST OFF} 1120 920 0 0 0.3 0.3 {}
+T {SWITCH GATES: SLOW ON, FAST OFF} 1120 920 0 0 0.3 0.3 {}
 C {sg13g2_pr/rppd.sym} 1200 1000 0 0 {name=RG5 w=0.5e-6 l=2.2e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1200 970 0 1 {name=l197 lab=C5}
 C {lab_pin.sym} 1200 1030 0 1 {name=l198 lab=G5}
