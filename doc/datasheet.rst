@@ -45,7 +45,7 @@ Pins
      - 20 uA reference current into the pin
    * - VTH
      - in
-     - detector threshold voltage, 0.732 V
+     - detector threshold voltage, 0.709 V
    * - C5 to C0
      - in
      - coarse code, binary; C5 to C3 also step the DAC unit current
@@ -109,15 +109,20 @@ The search logic holds code 8 for six clocks after its two-flop enable
 synchroniser, then raises the code by one at each rising clock edge. The
 comparator judges the swing at each falling edge. The search ends with done
 high at the first code that reads above the threshold, or with done and sat
-high at code 15. The threshold sits near 0.83 Vpp, so the search lands the
-swing within 0.8 to 1.0 Vpp.
+high at code 15. Inside the search the comparator trips at 0.819 to
+0.853 Vpp over the corners and the band, so the search lands the swing within
+0.8 to 1.0 Vpp with the trip anywhere in its 3 sigma spread (record "Search
+landing against the trip"). The trip testbench, which drives a settled sine,
+reads about 0.803 Vpp, since the tank's common-mode second harmonic and the
+comparator's own threshold in the search put the trip 18 to 50 mV higher there.
 
 The DAC unit current follows C5 to C3, one step per eighth of the band, so the
 swing per DAC code stays nearly flat across the band. A change of coarse code
-after the search needs no new search for the swing to stay within the stress
-limit, but the swing may then sit at up to about 1.06 Vpp at ff_hot, and the
-stress margin is small (see below). A new search after a band change, by
-taking EN low and high again, is the safer use.
+after the search needs no new search for the devices to stay within 1.5 V
+(1.461 V at the worst change of the record "Direct band changes at ff_hot",
+coarse 7 to 32), but the swing may then settle at up to about 1.05 Vpp at
+ff_hot. A new search after a band change, by taking EN low and high again,
+puts the swing back into its window.
 
 Search sequence
 ~~~~~~~~~~~~~~~
@@ -177,7 +182,7 @@ Conditions
      - 1.32
      - 85
 
-The benches drive IREF with 20 uA, VTH with 0.732 V through 1 kohm, and CLK
+The benches drive IREF with 20 uA, VTH with 0.709 V through 1 kohm, and CLK
 at 25 MHz through 200 ohm with 100 ps edges. EN has 100 ps edges through
 200 ohm, and D3 to D0 come from kit buffer cells (sg13g2_buf_2). A seeded
 current noise of about 1 mV equivalent on the tank starts the oscillation.
@@ -487,10 +492,13 @@ Small margins
 These rows are met with little to spare in the sign-off run named in the
 README:
 
-- Swing after the search at ff_hot, coarse 16, with the trip at the high end
-  of its 3-sigma spread (VTH 0.745 V), 0.997 Vpp against 1.0 Vpp.
-- Stress through a band change from coarse 15 to 32 at ff_hot without a new
-  search, 1.480 V against 1.5 V, and 1.425 V in the search at ff_hot.
+- Swing after the search at ss_cold, coarse 63, with the trip at the low end
+  of its 3-sigma spread, 0.806 Vpp against 0.8 Vpp as the landing record
+  predicts it (the search at VTH 0.696 V lands higher, on code 13), and at
+  ff_hot, coarse 20, with the trip at the high end, 0.986 Vpp against
+  1.0 Vpp in the record (the search at VTH 0.722 V lands on code 9).
+- Stress through the worst direct band change of the band-change record,
+  coarse 7 to 32 at ff_hot without a new search, 1.461 V against 1.5 V.
 - Highest frequency at ss_cold, 2.656 GHz against 2.60 GHz, and lowest at
   ff_hot, 2.247 GHz against 2.30 GHz.
 - Fine range over the largest coarse step at ff_hot, 1.659 LSB against

@@ -120,3 +120,28 @@ plan for the model and is covered by the model's own checks and tests.
      - medium
      - The ISF run injects each charge as a plus and minus pair into two equal oscillators and takes half the difference, with Gaussian charges that add no breakpoints and a breakpoint grid that holds the step at 3 ps or less over each. The same runs showed that the 20 ps step itself reads the frequency 0.44% low, so the agreement transients run at 5 ps (design notes "Step control around the ISF charges" and "Transient frequency at the benches' 20 ps step")
      - The model bench checks each charge's integral and the largest step next to it (1.6 ps); tests/test_model_sim.py shows an ISF under 5% of its peak for zero charge and twice the phase step for twice the charge
+
+Fourth review
+-------------
+
+Runs outside CI at codes that no row named found two limits missed at ff_hot,
+although every row that CI ran was met. Both limits hold at every coarse code
+and through every band change, so each now has a record over all of them and
+a row at the worst case that the record found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - With the trip 3 sigma high (VTH 0.745 V) the search at ff_hot, coarse 61, landed on code 10 at 1.0053 Vpp, and with the nominal VTH coarse 0 stopped on code 10 at 1.0026 Vpp. The trip inside the search sat 18 to 50 mV of swing above the trip testbench's and fell by 19 mV across the band at ff_hot
+     - high
+     - The causes were measured with a DAC staircase that judges each code as the search does: the comparator's threshold inside the search is 2.2 to 2.7 mV higher in PK minus REF, and the tank's common-mode second harmonic lowers the detected peaks more at high frequency. A common-mode path to the replica gate gave nothing and was dropped. VTH moved from 0.732 to 0.709 V, and the trip testbench's windows moved with it
+     - make landing, record "Search landing against the trip" (every coarse code at ff_hot, the ends of each eighth at tt and ss_cold); project rows swing_trip_high (ff_hot, coarse 20, VTH 0.722 V) and swing_trip_low (ss_cold, coarse 63, VTH 0.696 V); notes "Search landing above 1.0 Vpp at codes that no row named" and "Replica gate on the followers' common mode"
+   * - A direct band change from coarse 7 to 56 at ff_hot reached 1.505 V on the pull-downs of the bit-3 switch nodes. A switch that turns on lifts its off nodes, still at VDD plus the coupled swing, by its overlap charge, and the DAC unit scaled with the eighth did not follow the tank impedance, so the kept code swung 14% more at the new band
+     - high
+     - Each coarse switch gate is fed through rppd so that it closes about 4 ns after the pull-downs have emptied its nodes, and an NMOS takes it down at once on turn-off. The middle eighths' NB legs follow the tank impedance, and an off leg runs into a replica diode so that NB no longer overshoots
+     - make band-changes, record "Direct band changes at ff_hot" (76 runs, worst 1.461 V from coarse 7 to 32 with the search); project row retune_stress_worst (7 to 32, VTH 0.722 V) beside retune_stress and retune_stress_up; note "Device voltage over 1.5 V through a band change from coarse 7 to 56"

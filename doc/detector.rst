@@ -10,12 +10,16 @@ AC-coupled inverter buffers drive the divider from the tank. All three blocks
 are xschem schematics, and every figure below comes from their schematic
 netlists.
 
-We chose VTH = 0.732 V. It reaches the block through the bench's 1 kohm, and
+VTH is 0.709 V. It reaches the block through the bench's 1 kohm, and
 the divider draws 3 uA from it. The search lands on the first code at or above
 the trip, and at ff_hot one code raises the swing by up to 1.17 times at the
-landing codes, so the trip must stay within 0.800 to 0.855 Vpp for every
-landing to fall inside 0.8 to 1.0 Vpp. That window sets the sizes of the
-followers, the replica and the preamplifier pair below.
+landing codes, so the trip inside the search must stay within about 0.800 to
+0.855 Vpp for every landing to fall inside 0.8 to 1.0 Vpp. That window sets
+the sizes of the followers, the replica and the preamplifier pair below. The
+figures in this note were taken with VTH 0.732 V, which put the trip
+testbench's trip at 0.824 to 0.828 Vpp. The landing record later showed that
+the trip inside the search sits 18 to 50 mV of swing higher, and VTH moved to
+0.709 V (section Trip inside the search).
 
 Peak detector
 -------------
@@ -494,16 +498,24 @@ about 10 mVpp of swing at 0.16 V per Vpp; 0.9 mV of it settles within the
 next 40 ns. Gate resistors of 13 kohm left 1.35 mV, because the divider sets
 most of the time constant, so we kept 52 kohm.
 
+The landing record (make landing, record "Search landing against the trip")
+replaced the two runs above. It judges every coarse code at ff_hot and the
+ends of each eighth at tt and ss_cold with the comparator's own decisions, and
+finds the comparator's threshold inside the search 2.2 to 2.7 mV higher in PK
+minus REF than on the testbench, and the trip falling by 19 mV across the band
+at ff_hot, from the tank's common-mode second harmonic. With VTH 0.709 V every
+landing there lies within 0.8 to 1.0 Vpp at both ends of the trip's spread
+(note "Search landing above 1.0 Vpp at codes that no row named").
+
 Open points
 -----------
 
-- The trip's mean over the corners (0.824 to 0.828 Vpp) and its 3 sigma spread
-  at tt (0.813 to 0.841 Vpp) leave 13 mV at the bottom and 14 mV at the top of
-  the 0.800 to 0.855 Vpp window on the testbench. Inside the search the trip
-  moves by -10 to +7 mV (section Trip inside the search).
-- The replica's gate does not see the tank's common mode, so a code step
-  leaves the follower gates low for a few hundred nanoseconds. Coupling the
-  replica gate to both tank nodes through equal capacitors would cancel this.
+- With the trip 3 sigma low, the landing record's lowest landing is 0.806 Vpp
+  (ss_cold, coarse 63), 6 mV from the bottom of the window.
+- The tank's common-mode second harmonic moves the trip inside the search with
+  the frequency. A detector that takes the peak of the differential swing
+  itself would remove this, at the cost of a second set of followers on the
+  tank.
 - The wider followers load each tank node with 72 fF at 2.4 GHz against 27 fF
   before, which lowers the band by about 0.4%.
 - The settling, ripple and decision-time figures above come from the earlier

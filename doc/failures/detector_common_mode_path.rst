@@ -52,9 +52,9 @@ capacitor. The common-mode path also lowered the swing by 0.6%, from the two
 The code dependence of the trip inside the search comes mostly from the
 waveform. The class-C tank carries a second harmonic in common mode, and its
 value at the differential peaks lowers the single-ended peaks that the
-followers detect. At ff_hot it is -15.3 mV at coarse 16 (2.65 GHz) and
--5.0 mV at coarse 61 (2.26 GHz) for about 0.72 Vpp, so the detector reads
-the same differential swing about 1.8 mV higher in PK minus REF at coarse 61
-than at coarse 16 (staircase runs at both codes). The trip testbench drives
-a pure differential sine and sees none of it. The landing record measures
-this dependence at every coarse code, and VTH is centred on it.
+followers detect. At ff_hot and about 0.72 Vpp it is -15.3 mV at coarse 16
+(2.65 GHz) and -5.0 mV at coarse 61 (2.26 GHz), from staircase runs at both
+codes. The trip testbench drives a pure differential sine and sees none of
+it. The landing record measures the trip inside the search at every coarse
+code (note "Search landing above 1.0 Vpp at codes that no row named"), and
+VTH is centred on it.
