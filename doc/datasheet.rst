@@ -207,32 +207,32 @@ section). The README table gives the worst case and where it occurs.
      - Limit
      - Netlists
    * - Output frequency after the search, coarse 32, fine 32
-     - 2.3918
-     - 2.3918
+     - 2.3917
+     - 2.3917
      - GHz
      - at least 2.3, at most 2.6 GHz
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Buffer output swing into 20 fF after the search, share of the supply
-     - 102.29
-     - 109.69
+     - 102.31
+     - 108.81
      - %
      - at least 90 %
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Lowest frequency, all banks on (transient)
      - 2.0534
-     - 2.2468
+     - 2.2467
      - GHz
      - at most 2.3 GHz
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Highest frequency, all banks off (transient)
-     - 2.6563
-     - 2.8662
+     - 2.6558
+     - 2.8651
      - GHz
      - at least 2.6 GHz
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Largest fine step at the top of the band, from AC capacitance
      - 365.49
-     - 373.43
+     - 373.44
      - kHz
      - at most 500 kHz
      - extracted core, tail DAC and fine array; other blocks schematic
@@ -249,62 +249,62 @@ section). The README table gives the worst case and where it occurs.
      - at most 0.5 LSB
      - extracted fine array
    * - Phase noise at 1 MHz offset, model estimate from ISF and .noise
-     - -121.44
-     - -119.31
+     - -121.85
+     - -119.82
      - dBc/Hz
      - at most -112 dBc/Hz
      - model, from block runs of the extracted core, tail DAC and fine array and schematic others
    * - Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance
-     - 87.286
-     - 125.69
+     - 85.763
+     - 125.23
      - ns
      - at most 200 ns
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Settled differential swing at the start code
-     - 0.46727
-     - 0.74489
+     - 0.46759
+     - 0.74575
      - Vpp
      - at most 0.8 Vpp
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Differential swing after the search
-     - 0.86513
-     - 0.95663
+     - 0.83915
+     - 0.94897
      - Vpp
      - at least 0.8, at most 1 Vpp
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Differential swing after the search, fixed-seed mismatch
-     - 0.87534
-     - 0.922
+     - 0.8282
+     - 0.94852
      - Vpp
      - at least 0.8, at most 1 Vpp
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Largest |Vgs|, |Vgd|, |Vgb| or |Vds| of any device from enable to the end of the search
-     - 1.1918
-     - 1.4248
+     - 1.1924
+     - 1.4246
      - V
      - at most 1.5 V
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Enable to the end of the search
      - 395.07
-     - 555.08
+     - 515.08
      - ns
      - at most 1000 ns
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Tail DAC Vds beyond Vdsat from enable, full-scale code, lowest tank impedance, minimum over the run
-     - 147.23
-     - 147.23
+     - 147.17
+     - 147.17
      - mV
      - at least 100 mV
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Total power after the search, coarse 32, buffer included
-     - 5.6731
-     - 5.6731
+     - 5.843
+     - 5.843
      - mW
      - at most 6 mW
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Largest model frequency error against transistor transients
-     - 0.1575
-     - 0.2281
+     - 0.164
+     - 0.235
      - %
      - at most 0.5 %
      - model, from block runs of the extracted core, tail DAC and fine array and schematic others
@@ -339,50 +339,56 @@ section). The README table gives the worst case and where it occurs.
      - at most 0
      - ORFS routed layout of the search logic
    * - Differential swing at which the comparator trips, real bias and buffers, through the tank impedance
-     - 0.82444
-     - 0.82817
+     - 0.80154
+     - 0.80397
      - Vpp
-     - at least 0.812, at most 0.843 Vpp
+     - at least 0.789, at most 0.82 Vpp
      - schematic
-   * - Trip swing under fixed-seed mismatch, mean and 3 sigma within the window that lands inside 0.8 to 1.0 Vpp
-     - 0.81326
-     - 0.84147
+   * - Trip swing under fixed-seed mismatch, mean and 3 sigma, trip testbench
+     - 0.78844
+     - 0.81844
      - Vpp
-     - at least 0.8, at most 0.855 Vpp
+     - at least 0.777, at most 0.832 Vpp
      - schematic
    * - Envelope settling to within 2% after a DAC code step
-     - 4.6431
-     - 5.5098
+     - 4.6373
+     - 5.4986
      - ns
      - at most 10 ns
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Envelope overshoot after a DAC code step
-     - 0.14306
-     - 1.6571
+     - 0.13106
+     - 1.6869
      - %
      - at most 5 %
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Swing at the judging edge against the settled swing after a DAC code step
-     - 0.0056042
-     - 0.083777
+     - 0.00045002
+     - 0.031331
      - %
      - at most 0.5 %
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Largest device voltage through a direct band change after the search, coarse 63 to 0
-     - 1.4331
-     - 1.4331
+     - 1.4193
+     - 1.4193
      - V
      - at most 1.5 V
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Largest device voltage through a band change across two quarter boundaries, coarse 15 to 32
-     - 1.4802
-     - 1.4802
+     - 1.4491
+     - 1.4491
+     - V
+     - at most 1.5 V
+     - extracted core, tail DAC and fine array; other blocks schematic
+   * - Largest device voltage through the worst direct band change of the band-change record, coarse 7 to 32, trip 3 sigma high
+     - 1.461
+     - 1.461
      - V
      - at most 1.5 V
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Differential swing after the search at the low-current end of each coarse quarter
-     - 0.85877
-     - 0.88999
+     - 0.87968
+     - 0.89755
      - Vpp
      - at least 0.8, at most 1 Vpp
      - extracted core, tail DAC and fine array; other blocks schematic
@@ -393,38 +399,38 @@ section). The README table gives the worst case and where it occurs.
      - at most 0
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Enable to 0.4 Vpp differential at the start code, low-current end of each coarse eighth
-     - 112.48
-     - 149.76
+     - 110.91
+     - 147.51
      - ns
      - at most 200 ns
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Settled differential swing at the start code, high-current end of each coarse eighth
-     - 0.70751
-     - 0.7527
+     - 0.73832
+     - 0.75764
      - Vpp
      - at most 0.8 Vpp
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Current into the VDD pin with EN low and the search clock running
-     - 0.064503
-     - 0.24264
+     - 0.063991
+     - 0.24299
      - uA
      - at most 10 uA
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Current into the VDD pin with EN low and the search clock running, fast and hot
-     - 7.5026
-     - 7.5026
+     - 7.5074
+     - 7.5074
      - uA
      - at most 100 uA
      - extracted core, tail DAC and fine array; other blocks schematic
-   * - Differential swing after the search, trip 3 sigma high, where the code below the landing lies nearest to it
-     - 0.99691
-     - 0.99691
+   * - Differential swing after the search, trip 3 sigma high, at the highest landing of the landing record
+     - 0.85378
+     - 0.85378
      - Vpp
      - at least 0.8, at most 1 Vpp
      - extracted core, tail DAC and fine array; other blocks schematic
-   * - Differential swing after the search, trip 3 sigma low, where the landing code lies nearest to it
-     - 0.94109
-     - 0.94109
+   * - Differential swing after the search, trip 3 sigma low, at the lowest landing of the landing record
+     - 0.89096
+     - 0.89096
      - Vpp
      - at least 0.8, at most 1 Vpp
      - extracted core, tail DAC and fine array; other blocks schematic
