@@ -196,7 +196,7 @@ compiled search logic and the stress probes into `build/`, which is never
 committed. `make pictures` draws the layout pictures in doc/.
 
 The clean-clone run of `.ci/run` named in the results section took 44 minutes
-of wall time and 307 CPU minutes (2667 s; the configurations now run at the same time; the run of b772cce before it gave the same figures in 2598 s) on eight cores of this machine, with nothing else running, and ended
+of wall time and 307 CPU minutes (2667 s, with the configurations run at the same time) on eight cores of this machine, with nothing else running, and ended
 with SIGNOFF PASS for the core, the tail DAC, the fine array and the whole
 DCO. The run of 6868092 before the model, logic and flow took 2713 s here,
 and the previous design's run took 2593 s here and 2553 s on the machine
