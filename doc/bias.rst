@@ -79,9 +79,15 @@ one MIM may not exceed 5625 um2.
 Bias
 ----
 
-IREF flows into a 5u/4u NMOS diode. A matched device copies it into a PMOS
-diode (PB, eight fingers of 2u/0.5u at 2.5 uA each), and every current of the
-block is a number of these PMOS fingers.
+IREF flows into a 5u/4u NMOS diode. Four matched fingers copy it four times
+into a PMOS diode (PB, 32 fingers of 2u/0.5u at 2.5 uA each), and every
+current of the block is a number of these PMOS fingers. The diode carries
+four times the current of the first design (8 fingers on one NMOS copy): its
+flicker and that of the NMOS copy reach every leg four times weaker, since
+each leg is then a quarter as many of its fingers, which took 6 dB off the
+largest bias-chain terms of the phase noise (note "Phase noise of the bias
+chain at typical"). It costs 62 uA, and PB, now pulled by 83 uA, settles
+sooner at enable.
 
 - NB comes from 54 fingers, five more through a switch on C3, nine more
   through a switch on C4 and 17 more through a switch on C5. They feed a diode

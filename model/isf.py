@@ -4,15 +4,15 @@ import numpy as np
 
 from bench.waveform import MeasureError, crossings, vertex
 
-PHASES = 12          # charges, one a phase step
-SPACING = 10         # whole cycles between charges
+PHASES = 10          # charges, one a phase step
+SPACING = 8          # whole cycles between charges
 WALK = 0.618         # and the fraction of a cycle that each charge moves on
 CHARGE = 10e-15      # about 1% of the tank's charge swing
 WIDTH = 8e-12        # sigma of each charge's Gaussian current
 WINDOW = 3 * WIDTH   # half width of the span that must be finely stepped
 MAX_STEP = 3e-12
 GRID = 3e-12        # breakpoint spacing over each charge
-SETTLE = 14e-9      # from the kick to the first charge
+SETTLE = 10e-9      # from the kick to the first charge
 
 
 def train(first, spacing, width, count):

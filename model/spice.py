@@ -36,6 +36,14 @@ class Setting:
         init = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/.spiceinit"
         shutil.copy(init, self.folder / ".spiceinit")
 
+    def inside(self, name):
+        """The same setting with its runs in the subfolder NAME."""
+        other = object.__new__(Setting)
+        other.__dict__.update(self.__dict__, folder=self.folder / name)
+        other.folder.mkdir(parents=True, exist_ok=True)
+        shutil.copy(self.folder / ".spiceinit", other.folder / ".spiceinit")
+        return other
+
     def includes(self):
         return (f".include {self.header}\n.include {self.netlist}\n"
                 f".include {ROOT / 'spice/dco.spice'}\n")

@@ -11,7 +11,7 @@ import sys
 sys.path.insert(0, str(ROOT))
 
 from bench.waveform import read_table  # noqa: E402
-from model import circuit, isf, spice  # noqa: E402
+from model import chain_check, circuit, isf, spice  # noqa: E402
 
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2/libs.tech/ngspice/models")
 CELLS = ["build/merged/core.spice", "build/merged/tail_dac.spice", "build/reduced/fine_array.spice"] + \
@@ -105,3 +105,14 @@ def test_double_charge_doubles_the_phase_shift(isf_runs):
     strong = np.abs(single) > 0.3 * np.max(np.abs(single))
     # sensitivity() divides both by the single charge
     assert double[strong] == pytest.approx(2 * single[strong], rel=0.05)
+
+
+# BIAS-CHAIN TERM AGAINST A DIRECT TRANSIENT
+def test_bias_chain_term_of_pb_diode_matches_a_current_beside_it(tmp_path):
+    """The model's term for xbias.xm3 (sensitivities of the lines it feeds, times their
+    correlated short-circuit noise) against df/dI of a current beside the device times its
+    own drain noise, at tt, coarse 32, DAC code 10: within 1 dB."""
+    setting = typical_setting(tmp_path)
+    modelled, direct, slopes = chain_check.check(setting, 32, 10)
+    assert slopes["beside"] > 0
+    assert abs(modelled - direct) < 1.0, f"model {modelled:.2f} against direct {direct:.2f} dBc/Hz"

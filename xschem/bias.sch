@@ -25,18 +25,18 @@ C {lab_pin.sym} 180 0 0 0 {name=l2 lab=IREF}
 C {lab_pin.sym} 220 30 0 1 {name=l3 lab=VSS}
 C {lab_pin.sym} 220 0 0 1 {name=l4 lab=VSS}
 T {4u long, so the mirror barely depends on its drain} 140 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=4u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=M2 l=4u w=20u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 lab=PB}
 C {lab_pin.sym} 380 0 0 0 {name=l6 lab=IREF}
 C {lab_pin.sym} 420 30 0 1 {name=l7 lab=VSS}
 C {lab_pin.sym} 420 0 0 1 {name=l8 lab=VSS}
-T {matched to M1, 20 uA into the PMOS diode} 340 50 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M3 l=0.5u w=16u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {four fingers matched to M1: 83 uA into the PMOS diode, four times less of its noise in each leg} 340 50 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 -300 0 0 {name=M3 l=0.5u w=64u ng=32 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 -330 0 1 {name=l9 lab=VDD}
 C {lab_pin.sym} 380 -300 0 0 {name=l10 lab=PB}
 C {lab_pin.sym} 420 -270 0 1 {name=l11 lab=PB}
 C {lab_pin.sym} 420 -300 0 1 {name=l12 lab=VDD}
-T {8 fingers of 2.5 uA, the unit of every PMOS leg} 340 -250 0 0 0.2 0.2 {}
+T {32 fingers of 2.5 uA, the unit of every PMOS leg} 340 -250 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 -300 0 0 {name=M4 l=0.5u w=108u ng=54 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 -330 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 780 -300 0 0 {name=l14 lab=PB}
