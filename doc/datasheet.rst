@@ -449,18 +449,26 @@ corner and the fine range over every coarse step, narrowest 1.65 coarse steps
 .. figure:: frequency_coarse.png
 
    Frequency against coarse code at fine 32: model lines (driven at 0.9 Vpp)
-   and transistor transients (points, at DAC code 10), ``make model-records``.
+   and transistor transients (points, at each coarse code's landing DAC
+   code), ``make model-records``.
 
-The phase noise at 1 MHz is led by three sources of about equal weight: the
-coil's loss, the white channel noise of the pair near the carrier, which the
-class-C conduction keeps to the peaks of the swing where the ISF is small,
-and the flicker noise of the bias block's PB mirror (M3), which reaches the
-tank through the tail current and the mean of the ISF. Below about 1 MHz the
-flicker part rises at 30 dB a decade.
+The phase noise is estimated at coarse 0, 32 and 63, each at the lowest DAC
+code whose settled swing reaches 0.8 Vpp there, where the search can land and
+the estimate is worst; the table above gives the worst of the nine, and
+the page "Model records" (``make model-records``) lists all of them. The bias block, the tail DAC and the
+reference resistor count at low frequency through the frequency's static
+sensitivity to the bias lines, since a slow change of a bias current moves
+the swing and with it the nonlinear capacitance of the tank (design note
+"Bias-chain noise missed by the ISF's mean"). At coarse 32 and 63 the
+estimate is led by the coil's loss, the pair's white channel noise near the
+carrier and the flicker of the bias block's PB diode, now at four times its
+first current. At coarse 0, where NB raises the frequency (about +2.5e11
+Hz/A) and IBD lowers it, the NB line's own series resistor, mirror and diode
+join them, and the estimate is worst there at every corner.
 
 .. figure:: phase_noise.png
 
-   Phase noise against offset at coarse 32, fine 32, DAC code 10, with the
+   Phase noise against offset at each corner's worst coarse code, with the
    five largest contributors at tt (model estimate, ``make model-records``).
 
 Search logic
@@ -559,12 +567,16 @@ time of the benches.
 Stretch rows and open items
 ---------------------------
 
-- Phase noise at typical, stretch goal -118 dBc/Hz: met by the estimate,
-  -119.55 dBc/Hz.
+- Phase noise at typical, stretch goal -118 dBc/Hz: missed at coarse 0 by
+  the estimate (-116.56 dBc/Hz in the model bench of the design note "Phase
+  noise of the bias chain at typical"; the table above gives the CI run's),
+  met at coarse 32 and 63. It is printed and gates nothing.
 - Frequency pushing, stretch goal 20 MHz/V: missed, 39.5 MHz/V at ss_cold.
   It is printed and gates nothing.
 - Tail DAC margin at the crossing of ss devices, 1.08 V, 85 C and bcs
   passives: unmet, 86 mV against 100 mV, after three attempts (above).
-- No planted circuit fault yet moves a figure of the model past its limit.
-  Four slips were tried (design note "Planted fault for the model"). The
-  item stays open in signoff/pending.
+- The planted circuit fault for the model is the NB series resistor drawn
+  30 times too long (fault bias_nb_resistor in the dco configuration): the
+  bias block's operating point does not move, and its thermal noise on the
+  DAC gates takes the estimate past the phase-noise limit (-110.79 dBc/Hz at
+  tt, coarse 0, in the run of the design note "Planted fault for the model").

@@ -145,3 +145,28 @@ a row at the worst case that the record found.
      - high
      - Each coarse switch gate is fed through rppd so that it closes about 4 ns after the pull-downs have emptied its nodes, and an NMOS takes it down at once on turn-off. The middle eighths' NB legs follow the tank impedance, and an off leg runs into a replica diode so that NB no longer overshoots
      - make band-changes, record "Direct band changes at ff_hot" (76 runs, worst 1.461 V from coarse 7 to 32 with the search); project row retune_stress_worst (7 to 32, VTH 0.722 V) beside retune_stress and retune_stress_up; note "Device voltage over 1.5 V through a band change from coarse 7 to 56"
+
+Fifth review
+------------
+
+An independent check of the model's two leading terms, run outside the
+project on the same netlists, found that the coil's term held and the bias
+chain's did not, and that the estimate was taken where the search does not
+land.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - The model printed -126.4 dBc/Hz at 1 MHz for the bias block's PB diode (xbias.xm3) at tt, coarse 32, DAC code 10, where a DC current beside it moves the frequency by 4.56e11 Hz/A and its own drain noise makes -119.0 dBc/Hz. The frozen .noise runs counted baseband noise only as a differential current into the tank through the ISF's mean, and a bias shift moves the frequency through the swing and the tank's nonlinear capacitance without making that current
+     - high
+     - The bias block, the tail DAC and the reference resistor count at low frequency through the frequency's static sensitivity to NB, VG and IBD (oscillators with a small current into each, read against an unperturbed one in the same run) and to TAIL (from NB's and the DAC's DC gain), with their short-circuit noise from one .noise of the lines' weighted sum, which keeps the correlation of lines fed by one mirror. With the chain counted the estimate at typical missed the stretch limit, and the PB diode now carries four times its current, which takes 6 dB off its term and its NMOS copy's
+     - Test test_bias_chain_term_of_pb_diode_matches_a_current_beside_it (model against a current beside the device, within 1 dB; -118.87 against -118.74 dBc/Hz on the netlists of 43d4996); notes "Bias-chain noise missed by the ISF's mean", "Sensitivity read before the tail had settled" and "Phase noise of the bias chain at typical"
+   * - The bench fixed DAC code 10 at coarse 32 at every corner, where the search lands on code 9 at ff_hot with less swing, and it never estimated the band's ends: at ff_hot, coarse 0, code 9 gave -117.09 against -121.44 dBc/Hz at coarse 32, code 10, before the bias chain was counted
+     - medium
+     - The bench estimates at coarse 0, 32 and 63, each at the lowest DAC code whose settled swing reaches 0.8 Vpp in its own fixed-code transients, prints the worst as pn_1mhz_est_dbc with the five largest contributors of each, and keeps all three in model.json; the frequency agreement runs at the same codes
+     - Rows phase_noise, phase_noise_stretch and model_agreement (bench model, tt, ss_cold and ff_hot); make model-records lists all nine estimates; planted fault bias_nb_resistor (the NB series resistor 30 times too long) must fail the phase_noise row
