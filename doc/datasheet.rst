@@ -213,7 +213,7 @@ section). The README table gives the worst case and where it occurs.
      - at least 2.3, at most 2.6 GHz
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Buffer output swing into 20 fF after the search, share of the supply
-     - 102.31
+     - 102.26
      - 108.81
      - %
      - at least 90 %
@@ -225,13 +225,13 @@ section). The README table gives the worst case and where it occurs.
      - at most 2.3 GHz
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Highest frequency, all banks off (transient)
-     - 2.6558
+     - 2.6559
      - 2.8651
      - GHz
      - at least 2.6 GHz
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Largest fine step at the top of the band, from AC capacitance
-     - 365.49
+     - 365.48
      - 373.44
      - kHz
      - at most 500 kHz
@@ -249,38 +249,38 @@ section). The README table gives the worst case and where it occurs.
      - at most 0.5 LSB
      - extracted fine array
    * - Phase noise at 1 MHz offset, model estimate from ISF and .noise
-     - -121.85
-     - -119.82
+     - -117.91
+     - -115.02
      - dBc/Hz
      - at most -112 dBc/Hz
      - model, from block runs of the extracted core, tail DAC and fine array and schematic others
    * - Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance
-     - 85.763
-     - 125.23
+     - 83.138
+     - 106.29
      - ns
      - at most 200 ns
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Settled differential swing at the start code
      - 0.46759
-     - 0.74575
+     - 0.74585
      - Vpp
      - at most 0.8 Vpp
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Differential swing after the search
-     - 0.83915
+     - 0.83916
      - 0.94897
      - Vpp
      - at least 0.8, at most 1 Vpp
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Differential swing after the search, fixed-seed mismatch
-     - 0.8282
-     - 0.94852
+     - 0.82944
+     - 0.94074
      - Vpp
      - at least 0.8, at most 1 Vpp
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Largest |Vgs|, |Vgd|, |Vgb| or |Vds| of any device from enable to the end of the search
      - 1.1924
-     - 1.4246
+     - 1.4247
      - V
      - at most 1.5 V
      - extracted core, tail DAC and fine array; other blocks schematic
@@ -291,20 +291,20 @@ section). The README table gives the worst case and where it occurs.
      - at most 1000 ns
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Tail DAC Vds beyond Vdsat from enable, full-scale code, lowest tank impedance, minimum over the run
-     - 147.17
-     - 147.17
+     - 151.91
+     - 151.91
      - mV
      - at least 100 mV
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Total power after the search, coarse 32, buffer included
-     - 5.843
-     - 5.843
+     - 5.911
+     - 5.911
      - mW
      - at most 6 mW
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Largest model frequency error against transistor transients
-     - 0.164
-     - 0.235
+     - 0.1924
+     - 0.2168
      - %
      - at most 0.5 %
      - model, from block runs of the extracted core, tail DAC and fine array and schematic others
@@ -345,26 +345,26 @@ section). The README table gives the worst case and where it occurs.
      - at least 0.789, at most 0.82 Vpp
      - schematic
    * - Trip swing under fixed-seed mismatch, mean and 3 sigma, trip testbench
-     - 0.78844
-     - 0.81844
+     - 0.78872
+     - 0.81823
      - Vpp
      - at least 0.777, at most 0.832 Vpp
      - schematic
    * - Envelope settling to within 2% after a DAC code step
      - 4.6373
-     - 5.4986
+     - 5.4988
      - ns
      - at most 10 ns
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Envelope overshoot after a DAC code step
-     - 0.13106
-     - 1.6869
+     - 0.13893
+     - 1.7128
      - %
      - at most 5 %
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Swing at the judging edge against the settled swing after a DAC code step
-     - 0.00045002
-     - 0.031331
+     - 0.0014747
+     - 0.038553
      - %
      - at most 0.5 %
      - extracted core, tail DAC and fine array; other blocks schematic
@@ -375,20 +375,20 @@ section). The README table gives the worst case and where it occurs.
      - at most 1.5 V
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Largest device voltage through a band change across two quarter boundaries, coarse 15 to 32
-     - 1.4491
-     - 1.4491
+     - 1.4492
+     - 1.4492
      - V
      - at most 1.5 V
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Largest device voltage through the worst direct band change of the band-change record, coarse 7 to 32, trip 3 sigma high
-     - 1.461
-     - 1.461
+     - 1.4611
+     - 1.4611
      - V
      - at most 1.5 V
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Differential swing after the search at the low-current end of each coarse quarter
-     - 0.87968
-     - 0.89755
+     - 0.8797
+     - 0.89753
      - Vpp
      - at least 0.8, at most 1 Vpp
      - extracted core, tail DAC and fine array; other blocks schematic
@@ -399,32 +399,32 @@ section). The README table gives the worst case and where it occurs.
      - at most 0
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Enable to 0.4 Vpp differential at the start code, low-current end of each coarse eighth
-     - 110.91
-     - 147.51
+     - 94.905
+     - 129.67
      - ns
      - at most 200 ns
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Settled differential swing at the start code, high-current end of each coarse eighth
-     - 0.73832
-     - 0.75764
+     - 0.73839
+     - 0.7577
      - Vpp
      - at most 0.8 Vpp
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Current into the VDD pin with EN low and the search clock running
-     - 0.063991
-     - 0.24299
+     - 0.06456
+     - 0.2475
      - uA
      - at most 10 uA
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Current into the VDD pin with EN low and the search clock running, fast and hot
-     - 7.5074
-     - 7.5074
+     - 7.6116
+     - 7.6116
      - uA
      - at most 100 uA
      - extracted core, tail DAC and fine array; other blocks schematic
    * - Differential swing after the search, trip 3 sigma high, at the highest landing of the landing record
-     - 0.85378
-     - 0.85378
+     - 0.85384
+     - 0.85384
      - Vpp
      - at least 0.8, at most 1 Vpp
      - extracted core, tail DAC and fine array; other blocks schematic
@@ -571,7 +571,8 @@ Stretch rows and open items
   the estimate (-116.56 dBc/Hz in the model bench of the design note "Phase
   noise of the bias chain at typical"; the table above gives the CI run's),
   met at coarse 32 and 63. It is printed and gates nothing.
-- Frequency pushing, stretch goal 20 MHz/V: missed, 39.5 MHz/V at ss_cold.
+- Frequency pushing, stretch goal 20 MHz/V: missed, 46.1 MHz/V at ss_cold
+  (39.5 MHz/V before the PB diode's current was raised).
   It is printed and gates nothing.
 - Tail DAC margin at the crossing of ss devices, 1.08 V, 85 C and bcs
   passives: unmet, 86 mV against 100 mV, after three attempts (above).

@@ -19,7 +19,9 @@ settle and 7 ns read), starting at code 9 and then at the code found for the
 coarse code before; the swing grows about as the code, which guides each next
 run, and the code below must be seen to fall short. The worst of the three
 estimates is printed as pn_1mhz_est_dbc, and all three, with their five
-largest contributors, are printed and kept in model.json.
+largest contributors, are printed and kept in model.json. The bench took 7.1,
+6.0 and 6.7 CPU minutes at tt, ss_cold and ff_hot (the bench of 5b8973a run
+outside signoff, one corner a process), against 8 aimed for.
 
 Frequency
 ---------

@@ -36,7 +36,7 @@ OpenROAD flow.
 
 ## Results
 
-Figures from `make test` on a clean clone of commit 43d4996 (.ci/run, 2026-12-23), the
+Figures from `make test` on a clean clone of commit 2e70786 (.ci/run, 2026-12-23), the
 sign-off of the three drawn blocks and of the whole DCO. Worst is the figure
 closest to or beyond its limit over the corners, codes and samples that the
 row names. The Netlists column says what each row simulated: the whole-DCO
@@ -55,55 +55,58 @@ that does not list it through its lumped extracted netlist.
 | Configuration | Row | Limit | Worst | At | Netlists | Status |
 |---|---|---|---|---|---|---|
 | dco | Output frequency after the search, coarse 32, fine 32 | at least 2.3, at most 2.6 GHz | 2.3917 GHz | tt coarse=32 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Buffer output swing into 20 fF after the search, share of the supply | at least 90 % | 102.31 % | ff_hot coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Buffer output swing into 20 fF after the search, share of the supply | at least 90 % | 102.26 % | ff_hot coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Lowest frequency, all banks on (transient) | at most 2.3 GHz | 2.2467 GHz | ff_hot | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Highest frequency, all banks off (transient) | at least 2.6 GHz | 2.6558 GHz | ss_cold | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Highest frequency, all banks off (transient) | at least 2.6 GHz | 2.6559 GHz | ss_cold | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Largest fine step at the top of the band, from AC capacitance | at most 500 kHz | 373.44 kHz | ss_cold | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Fine range over the largest coarse step, from AC capacitance | at least 1.5 LSB | 1.659 LSB | ff_hot | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Fine-bank DNL magnitude without trim, fixed-seed mismatch | at most 0.5 LSB | 0.028295 LSB | tt sample 16 | extracted fine array | met |
-| dco | Phase noise at 1 MHz offset, model estimate from ISF and .noise | at most -112 dBc/Hz | -119.82 dBc/Hz | ss_cold | model, from block runs of the extracted core, tail DAC and fine array and schematic others | met |
-| dco | Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance | at most 200 ns | 125.23 ns | ss_cold coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Settled differential swing at the start code | at most 0.8 Vpp | 0.74575 Vpp | ff_hot coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Differential swing after the search | at least 0.8, at most 1 Vpp | 0.83915 Vpp | tt coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Differential swing after the search, fixed-seed mismatch | at least 0.8, at most 1 Vpp | 0.8282 Vpp | tt coarse=32 sample 2 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Largest \|Vgs\|, \|Vgd\|, \|Vgb\| or \|Vds\| of any device from enable to the end of the search | at most 1.5 V | 1.4246 V | ff_hot coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Phase noise at 1 MHz offset, model estimate from ISF and .noise | at most -112 dBc/Hz | -115.02 dBc/Hz | ff_hot | model, from block runs of the extracted core, tail DAC and fine array and schematic others | met |
+| dco | Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance | at most 200 ns | 106.29 ns | ss_cold coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Settled differential swing at the start code | at most 0.8 Vpp | 0.74585 Vpp | ff_hot coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Differential swing after the search | at least 0.8, at most 1 Vpp | 0.83916 Vpp | tt coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Differential swing after the search, fixed-seed mismatch | at least 0.8, at most 1 Vpp | 0.82944 Vpp | tt coarse=32 sample 6 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Largest \|Vgs\|, \|Vgd\|, \|Vgb\| or \|Vds\| of any device from enable to the end of the search | at most 1.5 V | 1.4247 V | ff_hot coarse=48 | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Enable to the end of the search | at most 1000 ns | 515.08 ns | ss_cold coarse=16 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Tail DAC Vds beyond Vdsat from enable, full-scale code, lowest tank impedance, minimum over the run | at least 100 mV | 147.17 mV | ss_cold | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Total power after the search, coarse 32, buffer included | at most 6 mW | 5.843 mW | tt coarse=32 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Largest model frequency error against transistor transients | at most 0.5 % | 0.235 % | ff_hot | model, from block runs of the extracted core, tail DAC and fine array and schematic others | met |
+| dco | Tail DAC Vds beyond Vdsat from enable, full-scale code, lowest tank impedance, minimum over the run | at least 100 mV | 151.91 mV | ss_cold | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Total power after the search, coarse 32, buffer included | at most 6 mW | 5.911 mW | tt coarse=32 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Largest model frequency error against transistor transients | at most 0.5 % | 0.2168 % | ss_cold | model, from block runs of the extracted core, tail DAC and fine array and schematic others | met |
 | dco | Self-checking search bench, Icarus | at most 0 | 0 | tt | RTL in Icarus | met |
 | dco | Outputs unknown after reset, Icarus | at most 0 | 0 | tt | RTL in Icarus | met |
 | dco | Worst setup slack at the slow and fast corners, 5% derate | at least 0 ns | 2.1882 ns | tt | ORFS routed layout of the search logic | met |
 | dco | Worst hold slack at the slow and fast corners, 5% derate | at least 0 ns | 0.1314 ns | tt | ORFS routed layout of the search logic | met |
 | dco | Routing and DRC violations of the routed logic | at most 0 | 0 | tt | ORFS routed layout of the search logic | met |
 | dco | Differential swing at which the comparator trips, real bias and buffers, through the tank impedance | at least 0.789, at most 0.82 Vpp | 0.80154 Vpp | ss_cold | schematic | met |
-| dco | Trip swing under fixed-seed mismatch, mean and 3 sigma, trip testbench | at least 0.777, at most 0.832 Vpp | 0.78844 Vpp | tt, 3sigma of 30 samples | schematic | met |
-| dco | Envelope settling to within 2% after a DAC code step | at most 10 ns | 5.4986 ns | ff_hot coarse=16 step=8 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Envelope overshoot after a DAC code step | at most 5 % | 1.6869 % | ff_hot coarse=0 step=11 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Swing at the judging edge against the settled swing after a DAC code step | at most 0.5 % | 0.031331 % | ff_hot coarse=0 step=8 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Trip swing under fixed-seed mismatch, mean and 3 sigma, trip testbench | at least 0.777, at most 0.832 Vpp | 0.78872 Vpp | tt, 3sigma of 30 samples | schematic | met |
+| dco | Envelope settling to within 2% after a DAC code step | at most 10 ns | 5.4988 ns | ff_hot coarse=16 step=8 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Envelope overshoot after a DAC code step | at most 5 % | 1.7128 % | ff_hot coarse=0 step=11 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Swing at the judging edge against the settled swing after a DAC code step | at most 0.5 % | 0.038553 % | ff_hot coarse=0 step=11 | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Largest device voltage through a direct band change after the search, coarse 63 to 0 | at most 1.5 V | 1.4193 V | ff_hot from=63 to=0 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Largest device voltage through a band change across two quarter boundaries, coarse 15 to 32 | at most 1.5 V | 1.4491 V | ff_hot from=15 to=32 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Largest device voltage through the worst direct band change of the band-change record, coarse 7 to 32, trip 3 sigma high | at most 1.5 V | 1.461 V | ff_hot from=7 to=32 vth=0.722 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Differential swing after the search at the low-current end of each coarse quarter | at least 0.8, at most 1 Vpp | 0.87968 Vpp | ss_cold coarse=15 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Largest device voltage through a band change across two quarter boundaries, coarse 15 to 32 | at most 1.5 V | 1.4492 V | ff_hot from=15 to=32 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Largest device voltage through the worst direct band change of the band-change record, coarse 7 to 32, trip 3 sigma high | at most 1.5 V | 1.4611 V | ff_hot from=7 to=32 vth=0.722 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Differential swing after the search at the low-current end of each coarse quarter | at least 0.8, at most 1 Vpp | 0.8797 Vpp | ss_cold coarse=15 | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Search ended by the comparator, not by running out of codes, low-current end of each coarse quarter | at most 0 | 0 | ss_cold coarse=15 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Enable to 0.4 Vpp differential at the start code, low-current end of each coarse eighth | at most 200 ns | 147.51 ns | ss_cold coarse=63 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Settled differential swing at the start code, high-current end of each coarse eighth | at most 0.8 Vpp | 0.75764 Vpp | ff_hot coarse=24 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Current into the VDD pin with EN low and the search clock running | at most 10 uA | 0.24299 uA | tt | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Current into the VDD pin with EN low and the search clock running, fast and hot | at most 100 uA | 7.5074 uA | ff_hot | extracted core, tail DAC and fine array; other blocks schematic | met |
-| dco | Differential swing after the search, trip 3 sigma high, at the highest landing of the landing record | at least 0.8, at most 1 Vpp | 0.85378 Vpp | ff_hot coarse=20 vth=0.722 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Enable to 0.4 Vpp differential at the start code, low-current end of each coarse eighth | at most 200 ns | 129.67 ns | ss_cold coarse=55 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Settled differential swing at the start code, high-current end of each coarse eighth | at most 0.8 Vpp | 0.7577 Vpp | ff_hot coarse=24 | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Current into the VDD pin with EN low and the search clock running | at most 10 uA | 0.2475 uA | tt | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Current into the VDD pin with EN low and the search clock running, fast and hot | at most 100 uA | 7.6116 uA | ff_hot | extracted core, tail DAC and fine array; other blocks schematic | met |
+| dco | Differential swing after the search, trip 3 sigma high, at the highest landing of the landing record | at least 0.8, at most 1 Vpp | 0.85384 Vpp | ff_hot coarse=20 vth=0.722 | extracted core, tail DAC and fine array; other blocks schematic | met |
 | dco | Differential swing after the search, trip 3 sigma low, at the lowest landing of the landing record | at least 0.8, at most 1 Vpp | 0.89096 Vpp | ss_cold coarse=63 vth=0.696 | extracted core, tail DAC and fine array; other blocks schematic | met |
-| core | Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance, extracted core | at most 200 ns | 138.99 ns | ss_cold coarse=39 | extracted core and fine array; other blocks schematic | met |
-| tail_dac | Tail DAC Vds beyond Vdsat at 1.08 V, slow and cold, extracted DAC and tail capacitor | at least 100 mV | 146.64 mV | ss_cold | extracted tail DAC and fine array; other blocks schematic | met |
+| core | Enable to 0.4 Vpp differential at the start code, from a 1 mV imbalance, extracted core | at most 200 ns | 111.13 ns | ss_cold coarse=39 | extracted core and fine array; other blocks schematic | met |
+| tail_dac | Tail DAC Vds beyond Vdsat at 1.08 V, slow and cold, extracted DAC and tail capacitor | at least 100 mV | 151.39 mV | ss_cold | extracted tail DAC and fine array; other blocks schematic | met |
 | fine_array | Largest fine step per LSB, from the extracted fine array's AC capacitance | at most 500 kHz | 376.5 kHz | ss_cold | extracted fine array (all of Magic's wiring); other blocks schematic | met |
 <!-- end of results -->
 
 The stretch rows are printed and gate nothing: frequency pushing reaches
-39.5 MHz/V at ss_cold against 20 MHz/V (36.4 MHz/V in the run of 6868092, with
-the same netlists), and the phase noise at typical is estimated at
--119.55 dBc/Hz against -118 dBc/Hz. The model's phase-noise figures are
-estimates. The open items are the planted circuit fault that should move a
-model figure, for which four slips were tried (design note "Planted fault for
-the model"), and the tail margin at one crossing (below).
+46.1 MHz/V at ss_cold against 20 MHz/V (39.5 MHz/V in the run of 43d4996, before
+the PB diode's current was raised), and the phase noise at typical is
+estimated at -116.56 dBc/Hz at coarse 0 against -118 dBc/Hz; it is met at coarse
+32 and 63 (design note "Phase noise of the bias chain at typical" gives the
+analysis and the one attempt so far). The model's phase-noise figures are
+estimates, taken at coarse 0, 32 and 63 at the lowest DAC code that reaches
+0.8 Vpp there, with the bias chain counted through the frequency's static
+sensitivity (page "Python model"). The open items are the three blocks not yet
+drawn and the tail margin at one crossing (below).
 
 ## Drawn blocks
 
@@ -117,7 +120,9 @@ Each block has its own configuration (signoff/core.toml, signoff/tail_dac.toml,
 signoff/fine_array.toml) with zero DRC errors, an LVS match and its row. Two
 planted faults guard these parts: a missing via in the core's gate strap,
 which the core's LVS catches, and a short replica sink in the peak detector,
-which the trip row catches.
+which the trip row catches. A third, on the bias block, guards the model: the
+NB series resistor drawn 30 times too long, which the phase-noise row
+catches.
 
 ## Design runs outside CI
 
@@ -131,7 +136,7 @@ failures included, to doc/:
 | `make reenable` | EN low for 100 ns after a finished search, then the search again, at ss_cold and ff_hot | "Re-enable after a finished search" |
 | `make landing` | a DAC staircase judged as the search judges it, at every coarse code at ff_hot and the first and last code of each eighth at tt and ss_cold, with the landing at both ends of the trip's 3 sigma spread | doc/landing_record.rst, "Search landing against the trip" |
 | `make band-changes` | direct band changes at ff_hot from each eighth to every other eighth with the DAC code held, then the worst three with the search, trip 3 sigma high | doc/band_change_record.rst, "Direct band changes at ff_hot" |
-| `make model-records` | the model bench at tt, ss_cold and ff_hot, then frequency at every coarse code and phase noise from 10 kHz to 10 MHz | doc/model_records.rst, doc/frequency_coarse.png, doc/phase_noise.png |
+| `make model-records` | the model bench at tt, ss_cold and ff_hot, then frequency at every coarse code, the nine phase-noise estimates and phase noise from 10 kHz to 10 MHz at each corner's worst | doc/model_records.rst, doc/frequency_coarse.png, doc/phase_noise.png |
 | `make search-plot` | one search at tt, coarse 32 | doc/search_transient.png |
 
 The crossings showed a tail margin under 100 mV with slow devices and fast
@@ -147,9 +152,13 @@ extracted wiring load, before the whole-DCO benches took its extracted
 netlist. Each run judges every row of its bench at the run's own corner and
 coarse code, so function_tt, which the specification sets at coarse 32 and
 typical, reads as missed at coarse 16 (2.66 GHz) in that record. The
-crossing, worst-crossing, re-enable and model records were run before the
-bias block's new eighth currents, the coarse switch-gate resistors and VTH
-0.709 V, and were not run again.
+crossing and worst-crossing records were run before the bias block's new
+eighth currents, the coarse switch-gate resistors, VTH 0.709 V and the PB
+diode at four times its current, and were not run again. The re-enable record
+was run again on the design of 5b8973a (PB diode at four times its current):
+re-enabled start-up 103.8 ns and 82.5 ns, search done in 485 and 365 ns,
+landing at 0.842 and 0.885 Vpp at ss_cold and ff_hot. The model records come
+from the model bench of the clean-clone run named in the results section.
 
 The landing record (run of commit d3fb0ec, whose local change to the coarse
 bank that the page names is a section heading only; VTH 0.709 V; schematic
@@ -195,16 +204,18 @@ builds the netlists, the layouts with their extracted, merged and lumped netlist
 compiled search logic and the stress probes into `build/`, which is never
 committed. `make pictures` draws the layout pictures in doc/.
 
-The clean-clone run of `.ci/run` named in the results section took 44 minutes
-of wall time and 307 CPU minutes (2667 s, with the configurations run at the same time) on eight cores of this machine, with nothing else running, and ended
-with SIGNOFF PASS for the core, the tail DAC, the fine array and the whole
-DCO. The run of 6868092 before the model, logic and flow took 2713 s here,
-and the previous design's run took 2593 s here and 2553 s on the machine
-that landed it, so the two run at about the same speed, and this run stays
-under the 90 minutes aimed for and the 120 minutes past which CI refuses a
-run. The whole-DCO search (about 6.5 CPU minutes a run, 37 runs) and the two
-retune runs (about 9.5 CPU minutes each) take most of it; the model bench
-adds about 2.5 CPU minutes at each of its three corners.
+The clean-clone run of `.ci/run` named in the results section took 55 minutes
+of wall time and 298 CPU minutes (17883 s, with the configurations run at the
+same time) on eight cores of this machine, with nothing else running, and
+ended with SIGNOFF PASS for the core, the tail DAC, the fine array and the
+whole DCO. That is under the 60 minutes and 400 CPU minutes aimed for, and
+under the 120 minutes past which CI refuses a run on eight cores; on a
+machine with two cores the same work would need about 150 minutes and would
+be refused. The whole-DCO search (about 6.5 CPU minutes a run, 37 runs) and
+the two retune runs (about 9.5 CPU minutes each) take most of it; the model
+bench takes 6 to 7 CPU minutes at each of its three corners, and the planted
+fault bias_nb_resistor runs it again at all three after the rows, so its
+model runs come last in the wall time.
 
 CPU time of one run of each bench, user and system time of
 `signoff sim CONFIG BENCH --corner CORNER` on commit 6868092, single-threaded
@@ -229,15 +240,17 @@ figure is their mean.
 | core | startup | ss_cold, coarse 39 | 1 | 79 |
 | tail_dac | tail | ss_cold | 1 | 108 |
 | fine_array | fine_step | tt | 1 | 68 |
-| dco | model | tt, ss_cold, ff_hot | 3 | 153, 130, 143 |
+| dco | model | tt, ss_cold, ff_hot, coarse 0, 32 and 63 each | 3 | 423, 361, 404 |
 | dco | logic | one run, no corner | 1 | 1.4 |
 | dco | flow | one run, no corner | 1 | 66 |
 
 The planted fault detector_replica_sink reruns the trip row at its three
 corners (about 3 CPU minutes); core_gate_strap_via reruns the core's LVS
 (seconds); search_sync_first_stage reruns the logic bench (about 3 CPU
-seconds with its copy). The model times are of commit a92bfaa's algorithm
-run outside signoff with the same netlists, one corner at a time.
+seconds with its copy); bias_nb_resistor reruns the model bench at its three
+corners (about 20 CPU minutes). The model times are of commit 5b8973a's
+bench, run outside signoff with the same netlists, one corner a process,
+with other runs on the machine; the CPU time is each process's own.
 
 ## Files
 
