@@ -23,7 +23,7 @@ from .noise import read_raw
 
 DEVICE = "xm3"          # the PB diode, the largest bias-chain term at coarse 32
 NODE = "xbias.pb"       # its drain, in the DCO; its source is VDD
-BESIDE = 0.2e-6         # 1% of its 20.7 uA
+BESIDE = 0.2e-6         # a quarter of a percent of its 83 uA: well inside the linear range
 LINES = ("nb", "vg", "ibd")   # the lines PB reaches; with NB held, none of it reaches TAIL
 OFFSET = 1e6
 
@@ -65,10 +65,8 @@ def lone_deck(model, parameters, gate, drain):
 
 def level_deck(coarse, code, level):
     """The bias block and DAC at their DC point, as in the model; writes the drain's voltage."""
-    text = sensitivity.noise_deck(coarse, code, level, {line: 0.0 for line in sensitivity.ALL_LINES}, {})
-    head, _, _ = text.partition(".control")
-    return head + (".control\nset wr_singlescale\nset wr_vecnames\nop\n"
-                   f"wrdata level.txt v({NODE})\n.endc\n")
+    return "\n".join(sensitivity.chain_circuit(coarse, code, level) + [
+        ".control", "set wr_singlescale", "set wr_vecnames", "op", f"wrdata level.txt v({NODE})", ".endc"]) + "\n"
 
 
 def check(setting, coarse, code, fine=32):

@@ -197,8 +197,8 @@ def plot(results, revision):
     axis.plot([1e6], [-118], "bv", label="stretch at 1 MHz, typical")
     axis.set_xlabel("offset (Hz)")
     axis.set_ylabel("L (dBc/Hz), estimate")
-    axis.set_title(f"Phase noise estimate at each corner's worst coarse code (tt at coarse "
-                   f"{results['tt']['worst']}) with tt's largest contributors, run of {revision}", fontsize=8)
+    axis.set_title(f"Phase noise estimate at each corner's worst coarse code, tt's largest contributors, "
+                   f"run of {revision}", fontsize=8)
     axis.legend(fontsize=7)
     axis.grid(alpha=0.3, which="both")
     figure.tight_layout()
