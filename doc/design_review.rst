@@ -170,3 +170,43 @@ land.
      - medium
      - The bench estimates at coarse 0, 32 and 63, each at the lowest DAC code whose settled swing reaches 0.8 Vpp in its own fixed-code transients, prints the worst as pn_1mhz_est_dbc with the five largest contributors of each, and keeps all three in model.json; the frequency agreement runs at the same codes
      - Rows phase_noise, phase_noise_stretch and model_agreement (bench model, tt, ss_cold and ff_hot); make model-records lists all nine estimates; planted fault bias_nb_resistor (the NB series resistor 30 times too long) must fail the phase_noise row
+   * - CI cost: 321 CPU minutes, so a machine of two cores would pass the 120-minute limit; the search and the start-up take most of it
+     - medium
+     - The configurations run at the same time, new rows sit on short benches, and the model bench was held to 8 CPU minutes a corner by reading the TAIL sensitivity from NB's and shortening the ISF run. Not met on two cores: the clean-clone runs took 298 and 368 CPU minutes (2e70786 and 7464065, the same work on a slower machine), 150 to 185 minutes on two cores
+     - Clean-clone .ci/run, its time and the CPU table of each bench in the README
+
+Review of the plan for the window, the model and the next drawn blocks
+----------------------------------------------------------------------
+
+One reviewer read the plan for the swing window, the model and the next
+drawn blocks and worked five cases by hand; the plan was mended before the
+work started.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 8 36 28
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - Equal capacitors from both tank nodes to the detector's replica gate would need 1 to 3 pF a side to follow the common mode, which would pull the top of the band to about 2.49 GHz at ss_cold
+     - high
+     - The common-mode path was tried from the follower gates, which load the tank with nothing; it did not move the trip and was dropped. VTH moved instead
+     - Note "Replica gate on the followers' common mode"; rows coverage_low and coverage_high at every corner (bench coverage)
+   * - A one-pole filter that takes 3 to 4 dB off the PB mirror sits near 150 ns, where NB settles in 5 ns, a 15 ns lag once lifted a band change to 1.11 Vpp, and start-up uses 150 of its 200 ns
+     - high
+     - No filter on NB or on the lines that C[5:3] moves; the PB diode carries four times its current, which takes 6 dB off its term with no ratio changed, and PB settles sooner at enable
+     - Rows startup and startup_band_edges (ss_cold, coarse 63: 121.8 ns against 147.5 ns), step_settle, step_overshoot, step_judge, retune_stress and retune_stress_up in CI; re-enable record "Re-enable after a finished search"; note "Phase noise of the bias chain at typical"
+   * - Band-change stress judged at the nominal trip: at ff_hot, coarse 16, a part at the trip's +3 sigma end keeps code 10 (0.997 Vpp) through a band change where a nominal part keeps code 9
+     - high
+     - Band changes are run with VTH at the trip's +3 sigma end (0.722 V), from the codes of the highest landings
+     - make band-changes, record "Direct band changes at ff_hot"; project row retune_stress_worst (7 to 32, VTH 0.722 V)
+   * - CI CPU growing past every target: the new rows, the model bench and the drawn blocks add about 110 CPU minutes
+     - medium
+     - Configurations run at the same time; the model bench held to 8 CPU minutes a corner; the drawn bank's units of one bit to be joined into one device when it is drawn
+     - Clean-clone .ci/run (298 and 368 CPU minutes, README)
+   * - Design records too large for a session: the trip by bisection inside the search over 48 points would take about 1,600 CPU minutes, and 56 full band changes about 530
+     - medium
+     - One DAC staircase per coarse code gives the swing at each code and the trip from the comparator's own decisions; band changes are screened from a forced code and only the worst three run in full
+     - make landing (6.4 CPU hours) and make band-changes (2.6 CPU hours), records "Search landing against the trip" and "Direct band changes at ff_hot"

@@ -36,7 +36,7 @@ OpenROAD flow.
 
 ## Results
 
-Figures from `make test` on a clean clone of commit 2e70786 (.ci/run, 2026-12-23), the
+Figures from `make test` on a clean clone of commit 7464065 (.ci/run, 2026-12-23; the run of 2e70786 gave the same figures), the
 sign-off of the three drawn blocks and of the whole DCO. Worst is the figure
 closest to or beyond its limit over the corners, codes and samples that the
 row names. The Netlists column says what each row simulated: the whole-DCO
@@ -204,13 +204,18 @@ builds the netlists, the layouts with their extracted, merged and lumped netlist
 compiled search logic and the stress probes into `build/`, which is never
 committed. `make pictures` draws the layout pictures in doc/.
 
-The clean-clone run of `.ci/run` named in the results section took 55 minutes
-of wall time and 298 CPU minutes (17883 s, with the configurations run at the
-same time) on eight cores of this machine, with nothing else running, and
-ended with SIGNOFF PASS for the core, the tail DAC, the fine array and the
-whole DCO. That is under the 60 minutes and 400 CPU minutes aimed for, and
-under the 120 minutes past which CI refuses a run on eight cores; on a
-machine with two cores the same work would need about 150 minutes and would
+The clean-clone run of `.ci/run` of commit 7464065 took 66.5 minutes of wall
+time and 368 CPU minutes (22063 s, with the configurations run at the same
+time) on eight cores of this machine, with nothing else running, and ended
+with SIGNOFF PASS for the core, the tail DAC, the fine array and the whole
+DCO. That is over the 60 minutes aimed for. The run of 2e70786 two hours
+earlier, with the same design and the same figures (7464065 changes only a
+check script's DC deck, a comment and a plot title), took 55 minutes and
+298 CPU minutes (17883 s); every stage of the later run took about 24% more
+CPU time, so the machine itself ran slower.
+The 2e70786 run is under the 60 minutes and 400 CPU minutes aimed for, and
+both are under the 120 minutes past which CI refuses a run on eight cores; on a
+machine with two cores the same work would need 150 to 185 minutes and would
 be refused. The whole-DCO search (about 6.5 CPU minutes a run, 37 runs) and
 the two retune runs (about 9.5 CPU minutes each) take most of it; the model
 bench takes 6 to 7 CPU minutes at each of its three corners, and the planted
