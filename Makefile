@@ -11,7 +11,7 @@ MERGED := $(LAYOUTS:layout/%.tcl=build/merged/%.spice)
 REDUCED := build/reduced/fine_array.spice
 XSCHEM := xschem -n -s -q -x --rcfile xschem/xschemrc --tcl 'set undo_type memory'
 
-.PHONY: all netlists layouts pictures rtl logic flow stress sim test unit signoff crossings worst reenable landing band-changes search-plot model-records clean
+.PHONY: all netlists layouts pictures rtl logic flow stress sim test unit signoff crossings worst reenable powerup landing band-changes search-plot model-records clean
 .DELETE_ON_ERROR:
 .PRECIOUS: build/extracted/%.spice
 
@@ -26,8 +26,8 @@ stress: build/bench/stress.spice
 # signoff/dco.toml simulates: merged, and for the fine array also lumped.
 DCO_DRAWN := build/merged/core.spice build/merged/tail_dac.spice $(REDUCED)
 
-build/bench/stress.spice: bench/stress_probes.py bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS) $(DCO_DRAWN)
-	$(PYTHON) bench/stress_probes.py $@ bench/dut.spice spice/dco.spice spice/coil.spice $(NETLISTS) $(DCO_DRAWN)
+build/bench/stress.spice: bench/stress_probes.py bench/harness.spice spice/dco.spice spice/coil.spice $(NETLISTS) $(DCO_DRAWN)
+	$(PYTHON) bench/stress_probes.py $@ bench/harness.spice spice/dco.spice spice/coil.spice $(NETLISTS) $(DCO_DRAWN)
 
 # XSCHEM NETLISTS
 # xschem writes bus ports comma-separated and bus nets with brackets, so both are
@@ -76,11 +76,11 @@ doc/%_layout.png: build/layout/%.gds layout/png.py
 	$(PYTHON_EXE) layout/png.py $< $@
 
 # MAIN JOB AND TESTS
-# One search at the nominal VTH of bench/dut.spice, not at the VTH of every row
-VTH := $(shell sed -n 's/^\.param vth=\([0-9.]*\).*/\1/p' bench/dut.spice)
+# One search at the nominal VTH of bench/harness.spice, not at the VTH of every row
+VTH := $(shell sed -n 's/^\.param vth=\([0-9.]*\).*/\1/p' bench/harness.spice)
 
 sim: all
-	@test -n "$(VTH)" || { echo "no .param vth in bench/dut.spice"; exit 1; }
+	@test -n "$(VTH)" || { echo "no .param vth in bench/harness.spice"; exit 1; }
 	signoff sim signoff/dco.toml search --corner tt --at coarse=32 --at vth=$(VTH) --samples 0
 
 unit: all
@@ -117,6 +117,11 @@ worst: all
 
 reenable: all
 	$(PYTHON) bench/record.py doc/reenable.rst reenable
+
+# VDD from 0 V with EN low, then the search: the stated ramp and wait at both
+# ends of the band, one faster ramp and one earlier EN
+powerup: all
+	$(PYTHON) bench/record.py doc/powerup.rst powerup
 
 # The search's landing at every coarse code, trip at nominal and 3 sigma either side
 landing: all

@@ -21,9 +21,9 @@ WINDOW_VPP = (0.8, 1.0)
 
 
 def nominal_vth():
-    found = re.search(r"^\.param\b.*\bvth=([\d.]+)", (ROOT / "bench" / "dut.spice").read_text(), re.M)
+    found = re.search(r"^\.param\b.*\bvth=([\d.]+)", (ROOT / "bench" / "harness.spice").read_text(), re.M)
     if not found:
-        raise MeasureError("bench/dut.spice sets no vth")
+        raise MeasureError("bench/harness.spice sets no vth")
     return found.group(1)
 
 

@@ -36,7 +36,7 @@ Pins
      - 1.08 to 1.32 V, coil centre tap at VDD
    * - EN
      - in
-     - enable, active high; low holds every bias off and resets the search
+     - enable, active high; low holds every bias off and resets the search; held low while VDD rises (section Power-up)
    * - CLK
      - in
      - 25 MHz search clock, CMOS levels
@@ -146,6 +146,22 @@ Search sequence
 A code that changes on a rising edge is judged at the next falling edge, so
 the tank and the detector have 20 ns to settle. The search ends by edge 16,
 680 ns after EN at most.
+
+Power-up
+~~~~~~~~
+
+EN must be held low while VDD rises, because EN low is the only reset of the
+search logic. VDD must rise from 0 V to its final value in no less than 1 us,
+and EN must rise no sooner than 2 us after VDD is up, with VTH and IREF
+present. With this sequence at ff_hot, coarse 0, and at ss_cold, coarse 63,
+the largest device voltage from the start of the ramp is 1.422 and 1.194 V,
+and the search lands on 0.876 and 0.891 Vpp, the same codes and swings as
+from a settled supply (record "Power-up from 0 V", make powerup).
+
+A faster ramp lifts the detector's AC-coupled follower gates past 1.5 V
+(1.679 V for a 100 ns ramp at ff_hot), and an earlier EN lets the search end
+on the start code below the window (0.741 Vpp at ff_hot and 0.418 Vpp at
+ss_cold with EN 100 ns after VDD is up).
 
 .. figure:: search_transient.png
 

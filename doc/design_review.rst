@@ -104,6 +104,10 @@ plan for the model and is covered by the model's own checks and tests.
      - high
      - A footer and an input pull-up in each buffer park OUT low, and a footer under the comparator's loads opens its last path to VSS. The bench's IREF follows EN and the current is read at the DCO's own VDD pin; the 3 uA that the detector divider draws from VTH is printed beside it
      - Project rows idle_current (10 uA at tt and ss_cold) and idle_current_hot (100 uA at ff_hot), bench idle; re-enable run at ss_cold and ff_hot with rows reenable_startup, reenable_search and reenable_swing (make reenable, outside CI), recorded under "Re-enable after a finished search"; its first run missed start-up, note "Start-up after re-enable from a single kick"
+   * - With no power-up sequence stated, a 100 ns VDD ramp put 1.679 V on the detector followers, and EN 100 ns after VDD ended the search at 0.418 Vpp
+     - high
+     - The datasheet states the sequence (section Power-up)
+     - make powerup
    * - The fine unit's bias resistors were rhigh, where the specification names rppd for both banks
      - medium
      - Two rppd pieces of 0.5 by 30 um in series on each side, each short enough for the kit's end-lumped model (Tuning banks, section Fine unit and array)

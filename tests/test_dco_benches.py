@@ -5,6 +5,7 @@ import numpy as np
 import pytest
 
 import coverage as coverage_post
+import powerup
 import pushing
 import retune
 import search
@@ -58,6 +59,29 @@ def test_search_that_never_finishes_or_stops_short_fails():
         search.measure(search_table(done_at=1.0))
     with pytest.raises(MeasureError):
         search.measure(search_table(done_at=380e-9))
+
+
+def powerup_table(ramp=1e-6, enable=3e-6, start=0.0):
+    table = search_table(done_at=enable + 300e-9, stop=enable + 400e-9)
+    time = table["time"]
+    table["v(vdd)"] = np.clip(start + (VDD - start) * time / ramp, start, VDD)
+    table["v(en)"] = logic(time, enable)
+    return table
+
+
+def test_powerup_known_answers():
+    figures = powerup.measure_powerup(powerup_table())
+    assert figures["ramp_ns"] == pytest.approx(1000, abs=1)
+    assert figures["wait_ns"] == pytest.approx(2000, abs=1)
+    assert figures["swing_vpp"] == pytest.approx(0.9, rel=1e-3)
+    assert figures["code"] == 12
+
+
+def test_powerup_from_a_settled_supply_or_with_en_before_vdd_fails():
+    with pytest.raises(MeasureError, match="not from 0 V"):
+        powerup.measure_powerup(powerup_table(start=0.5 * VDD))
+    with pytest.raises(MeasureError, match="before VDD is up"):
+        powerup.measure_powerup(powerup_table(ramp=3.5e-6))
 
 
 def startup_table(tau=8e-9, start=1e-3, final=0.3, stop=320e-9):
@@ -181,7 +205,7 @@ def test_retune_band_change_before_the_search_ends_fails():
         retune.measure(retune_table(done_at=600e-9))
 
 
-@pytest.mark.parametrize("script", ["search", "startup", "coverage", "pushing", "step", "retune"])
+@pytest.mark.parametrize("script", ["search", "startup", "coverage", "pushing", "step", "retune", "powerup"])
 def test_post_scripts_fail_on_an_empty_run_folder(script, tmp_path):
     run = subprocess.run([sys.executable, str(ROOT / "bench" / f"{script}.py")], cwd=ROOT,
                          env={"SIGNOFF_DIR": str(tmp_path), "PATH": "/usr/bin:/bin"}, capture_output=True, text=True)

@@ -134,6 +134,7 @@ failures included, to doc/:
 | `make crossings` | each block's shortest bench at the crossings of supply, temperature and passive corners | "Runs at the crossings" |
 | `make worst CORNER=ss_bcs_hot` | whole-DCO start-up and search at the worst crossing | "Whole-DCO runs at the worst crossing" |
 | `make reenable` | EN low for 100 ns after a finished search, then the search again, at ss_cold and ff_hot | "Re-enable after a finished search" |
+| `make powerup` | VDD ramped from 0 V with EN low, then EN and the search, at ff_hot, coarse 0, and ss_cold, coarse 63: the stated 1 us ramp and 2 us wait, a 100 ns ramp and a 100 ns wait that fail | doc/powerup.rst, "Power-up from 0 V" |
 | `make landing` | a DAC staircase judged as the search judges it, at every coarse code at ff_hot and the first and last code of each eighth at tt and ss_cold, with the landing at both ends of the trip's 3 sigma spread | doc/landing_record.rst, "Search landing against the trip" |
 | `make band-changes` | direct band changes at ff_hot from each eighth to every other eighth with the DAC code held, then the worst three with the search, trip 3 sigma high | doc/band_change_record.rst, "Direct band changes at ff_hot" |
 | `make model-records` | the model bench at tt, ss_cold and ff_hot, then frequency at every coarse code, the nine phase-noise estimates and phase noise from 10 kHz to 10 MHz at each corner's worst | doc/model_records.rst, doc/frequency_coarse.png, doc/phase_noise.png |
@@ -159,6 +160,15 @@ was run again on the design of 5b8973a (PB diode at four times its current):
 re-enabled start-up 103.8 ns and 82.5 ns, search done in 485 and 365 ns,
 landing at 0.842 and 0.885 Vpp at ss_cold and ff_hot. The model records come
 from the model bench of the clean-clone run named in the results section.
+
+The power-up record was run on the netlists of 53db7c1, whose circuits are
+those of the results section, and took 74 CPU minutes (20 minutes of wall
+time, one run a core). With VDD rising from 0 V in 1 us and EN 2 us later, the largest device voltage from the start of
+the ramp is 1.422 V (ff_hot, coarse 0) and 1.194 V (ss_cold, coarse 63), and
+the search lands on the same codes and swings as from a settled supply. A
+100 ns ramp puts 1.679 V on the detector follower MP, and EN 100 ns after VDD
+is up ends the search on code 8 at 0.741 and 0.418 Vpp. The datasheet states
+the sequence in its section Power-up.
 
 The landing record (run of commit d3fb0ec, whose local change to the coarse
 bank that the page names is a section heading only; VTH 0.709 V; schematic
