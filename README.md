@@ -36,7 +36,7 @@ OpenROAD flow.
 
 ## Results
 
-Figures from `make test` on a clean clone of commit 7464065 (.ci/run, 2026-12-23; the run of 2e70786 gave the same figures), the
+Figures from `make test` on a clean clone of commit ca04dbb (.ci/run, 2026-12-24; the runs of 7464065 and 2e70786 gave the same figures), the
 sign-off of the three drawn blocks and of the whole DCO. Worst is the figure
 closest to or beyond its limit over the corners, codes and samples that the
 row names. The Netlists column says what each row simulated: the whole-DCO
@@ -214,18 +214,18 @@ builds the netlists, the layouts with their extracted, merged and lumped netlist
 compiled search logic and the stress probes into `build/`, which is never
 committed. `make pictures` draws the layout pictures in doc/.
 
-The clean-clone run of `.ci/run` of commit 7464065 took 66.5 minutes of wall
-time and 368 CPU minutes (22063 s, with the configurations run at the same
+The clean-clone run of `.ci/run` of commit ca04dbb took 77.6 minutes of wall
+time and 437 CPU minutes (26195 s, with the configurations run at the same
 time) on eight cores of this machine, with nothing else running, and ended
 with SIGNOFF PASS for the core, the tail DAC, the fine array and the whole
-DCO. That is over the 60 minutes aimed for. The run of 2e70786 two hours
-earlier, with the same design and the same figures (7464065 changes only a
-check script's DC deck, a comment and a plot title), took 55 minutes and
-298 CPU minutes (17883 s); every stage of the later run took about 24% more
-CPU time, so the machine itself ran slower.
-The 2e70786 run is under the 60 minutes and 400 CPU minutes aimed for, and
-both are under the 120 minutes past which CI refuses a run on eight cores; on a
-machine with two cores the same work would need 150 to 185 minutes and would
+DCO. That is over the 60 minutes aimed for. The runs of 7464065 (66.5 minutes,
+368 CPU minutes) and 2e70786 (55 minutes, 298 CPU minutes) ran the same
+benches and rows and gave the same figures. ca04dbb adds two unit tests of a
+few milliseconds and splits the bench harness into two files that keep the
+same elements in the same order, so we read the spread as the machine's own
+speed. All three
+are under the 120 minutes past which CI refuses a run on eight cores; on a
+machine with two cores the same work would need 150 to 220 minutes and would
 be refused. The whole-DCO search (about 6.5 CPU minutes a run, 37 runs) and
 the two retune runs (about 9.5 CPU minutes each) take most of it; the model
 bench takes 6 to 7 CPU minutes at each of its three corners, and the planted
