@@ -4,7 +4,8 @@ Power-up without a stated sequence
 The datasheet gave no power-up conditions, and every search and stress bench
 started from an operating point with VDD already up. The power-up record
 ("Power-up from 0 V", make powerup) ramps VDD from 0 V with EN low and then
-runs the search, and two sequences broke binding limits there:
+runs the search, on the extracted core, tail DAC and fine array and the
+schematics of the other blocks. Two sequences broke binding limits there:
 
 - A 100 ns ramp at ff_hot, coarse 0, gave 1.679 V across the detector
   followers MP and MN, against the 1.5 V stress limit. The search that

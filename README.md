@@ -161,14 +161,15 @@ re-enabled start-up 103.8 ns and 82.5 ns, search done in 485 and 365 ns,
 landing at 0.842 and 0.885 Vpp at ss_cold and ff_hot. The model records come
 from the model bench of the clean-clone run named in the results section.
 
-The power-up record was run on the netlists of 53db7c1, whose circuits are
-those of the results section, and took 74 CPU minutes (20 minutes of wall
-time, one run a core). With VDD rising from 0 V in 1 us and EN 2 us later, the largest device voltage from the start of
-the ramp is 1.422 V (ff_hot, coarse 0) and 1.194 V (ss_cold, coarse 63), and
-the search lands on the same codes and swings as from a settled supply. A
-100 ns ramp puts 1.679 V on the detector follower MP, and EN 100 ns after VDD
-is up ends the search on code 8 at 0.741 and 0.418 Vpp. The datasheet states
-the sequence in its section Power-up.
+The power-up record was run on the netlists of 53db7c1 (extracted core, tail
+DAC and fine array, other blocks schematic), whose circuits are those of the
+results section, and took 74 CPU minutes (20 minutes of wall time, one run a
+core). With VDD rising from 0 V in 1 us and EN 2 us later, the largest device
+voltage from the start of the ramp is 1.422 V (ff_hot, coarse 0) and 1.194 V
+(ss_cold, coarse 63), and the search lands on the same codes and swings as
+from a settled supply. A 100 ns ramp puts 1.679 V on the detector follower MP,
+and EN 100 ns after VDD is up ends the search on code 8 at 0.741 and 0.418
+Vpp. The datasheet states the sequence in its section Power-up.
 
 The landing record (run of commit d3fb0ec, whose local change to the coarse
 bank that the page names is a section heading only; VTH 0.709 V; schematic
